@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had no part in it and worked concrete cases
+through it. A second set of cases came later from a reading of the plan and the specification. This table keeps
+each finding, its severity, what the design does about it and the run that covers it. Where that run does not
+exist yet, the row says so, and the part stands in the pending list (``signoff/pending``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1. A DAC resistor's near end rests at a rail between its windows, and its end capacitance dumps a charge
+       comparable with the resistive charge when the path reconnects (-7 dB tone gain).
+     - serious
+     - No D switch. Each Rf drives the path capacitor's plate directly from a tri-state driver that is enabled
+       only in its phase, so between windows the far end floats at the plate voltage instead of a rail. The charge
+       on the driver's own drain returns to the plate with the sign of the current decision in every window, so
+       it scales the DAC weight by about 2% and does not depend on the history.
+     - Modulator bench, ``gain_error_db`` at tt (transistors). The fixture that prints DAC charge per window for
+       both histories is not built yet.
+   * - 2. Charge sharing on the IF nodes drains the loop gain and moves the notch once Cnode*Rside/tau exceeds
+       about 0.2.
+     - serious
+     - Rin = Rf1 = 2 kOhm a side, Ro = Rf2 = 4 kOhm a side. Without D switches the DAC adds nothing to IF1, so
+       IF1 carries only the four path-switch drains, Rin's end, the OTA input and wire.
+     - Cnode fixture not built yet; the model with node charge sharing is not built yet.
+   * - 3. Switch charge-injection mismatch gives a path offset of dQ*Rin/tau and a residual tone at the IF.
+     - serious
+     - NMOS switches of budgeted area (32/0.4 um on IF1, 16/0.4 um on IF2); low Rin.
+     - Not built yet: the characterization deck and the model's residual.
+   * - 4. Transmission-gate switches cost 1.7 to 4.5 mW of gate drive.
+     - serious
+     - NMOS-only switches sized to 20% of Rside at ss_cold.
+     - Modulator bench, ``power_mw`` at tt (transistors).
+   * - 5. A NOR decode with flop 1 on pin A everywhere gives an alternating window-center skew and an image.
+     - moderate
+     - Gates of ph2 and ph4 take their inputs swapped, so every window opens and closes through the same pins.
+     - Clock generator fixture prints the four window centers and their alternating component.
+   * - 6. Image terms were added as one; the loop's offset divisor and the SNDR line were off.
+     - moderate
+     - Image budgeted as a power sum.
+     - Not built yet: the model bench.
+   * - 7. The cmfb bench cannot fail for swapped error-amplifier inputs.
+     - serious
+     - Phase read unwrapped from DC, so positive feedback reads below zero; outputs released from each rail.
+     - cmfb bench at every corner. The planted swap is not built yet.
+   * - 8. The test-mode bench never reaches the counter limits.
+     - moderate
+     - Directed streams for the test-mode bench.
+     - Not built yet: the test mode.
+   * - 9. One 1024-frame count cannot resolve the offsets that matter.
+     - moderate
+     - Windows tile so that a tester can add 16 of them.
+     - Not built yet: the test mode.
+
+Changes made while building the first circuit
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - The plan's C1 = 13 pF and C2 = 6.7 pF give each path a leak of 1/16 a window, not 1/32, because Rf is
+       connected in every window as well as Rin. The ideal loop then reaches 62 dB SQNR at -3 dBFS instead of
+       about 72 dB.
+     - serious
+     - C1 = 26 pF and C2 = 13.4 pF, which restores a leak of 1/32 (72 dB). A1 stays at 32, which the loop model
+       showed to be better than 64 at these values.
+     - ``python3 -m model.ideal`` prints the ideal loop's SQNR.
+   * - D switches in series with Rf1 add 150 to 400 Ohm over corners, which moves the DAC weight by 12% and the
+       tone gain by about 1 dB.
+     - serious
+     - Tri-state drivers at the far end of Rf, with their typical resistance taken off the resistor.
+     - Modulator bench, ``gain_error_db`` at every corner.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1. The leaky loop has a dead zone, so with the input at common mode a path offset below about 1 mV leaves
+       every count at 512, and the test mode reads zero for offsets it must screen.
+     - serious
+     - The case holds in the ideal loop: offsets of 0.5 and 0.7 mV on paths 1 and 3 give counts of exactly 512
+       in every window, and 1.5 mV gives 513 and 511. The test mode must add a DC shift or dither common to all
+       four paths, which cancels in opposite-path differences, and the model's known-answer tests must include a
+       0.5 mV offset.
+     - Not built yet: the test mode and its bench. The ideal-loop run is ``model.loop.simulate`` with per-path
+       offsets.
+   * - 2. DAC charge and input charge flow over different widths, so driver timing mismatch changes path gain
+       and does not cancel.
+     - moderate
+     - Still open. Here the DAC charge flows while the driver is enabled and the input charge while the path
+       switch is closed, plus what IF1 collects during non-overlap. The model must take each path's gain from its
+       measured input and DAC charge, and the clock budget must cover the alternating component of the enable
+       edges as well as the window centers.
+     - Not built yet: the characterization deck and the model.
+   * - 3. The agreement row passes any large negative error if ``model_error_db`` is signed.
+     - moderate
+     - ``model_error_db`` is to be the magnitude of the dB difference, tested with the model 3 dB high and 3 dB
+       low.
+     - Not built yet: the model and its comparison in the modulator bench.
