@@ -31,3 +31,9 @@ test: netlists pytest
 .PHONY: clean
 clean:
 	rm -rf build
+
+# block fixtures at one corner, recorded in doc/fixtures/
+CORNER ?= tt
+.PHONY: fixtures
+fixtures: netlists
+	python3 benches/fixtures.py --corner $(CORNER)

@@ -1,7 +1,7 @@
 * comparator offset
 .param period=6.6667n
-.param ramp_cycles=120
-.param ramp_span=48m
+.param ramp_cycles=100
+.param ramp_span=44m
 
 * supply and loads
 Vdd vdd 0 {vdd}
@@ -24,9 +24,9 @@ XCplate inp inn cap_cmim w=66.83u l=66.83u
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear noinit
 save v(inp) v(inn) v(q) v(qb)
-tran 6.6667n 806.67n 0 20p
+tran 6.6667n 680n 0 100p
 
 * one sample per cycle, just before the clock edge
 linearize v(inp) v(inn) v(q) v(qb)

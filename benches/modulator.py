@@ -11,20 +11,21 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import corners  # noqa: E402
 from model.ideal import RECORD_FRAMES, TONE_HZ, signal_transfer_db  # noqa: E402
 from model.loop import CLOCK_HZ, Loop, PATHS  # noqa: E402
 from model.measure import MeasureError, interleave, read_waveforms, sample_decisions, tone_gain_db  # noqa: E402
 
 DBFS = -6.0
 SETTLE = 0.5e-6
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def deck(header, netlist):
     title, *body = (ROOT / "benches/modulator.sp").read_text().splitlines()
     includes = [f".include {header}", f".include {netlist}", f".include {ROOT / 'spice/ifdsm.spice'}",
-                f".include {STDCELLS}"]
+                f".include {corners.STDCELLS}"]
     return "\n".join([title, *includes, *body]) + "\n"
 
 

@@ -35,12 +35,12 @@ XW7 ph3 0 cparasitic C=20f
 XW8 ph4 0 cparasitic C=20f
 
 .save v(d1) v(d2) v(d3) v(d4) v(ph1) v(ph2) v(ph3) v(ph4) i(vdd)
-.tran 10p 1.507u
+.tran 50p 1.507u
 
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 run
 wrdata modulator.dat v(d1) v(d2) v(d3) v(d4) v(ph1) v(ph2) v(ph3) v(ph4) i(vdd)
 .endc

@@ -29,12 +29,13 @@ First review
    * - 2. Charge sharing on the IF nodes drains the loop gain and moves the notch once Cnode*Rside/tau exceeds
        about 0.2.
      - serious
-     - Rin = Rf1 = 2 kOhm a side, Ro = Rf2 = 4 kOhm a side. Without D switches the DAC adds nothing to IF1, so
-       IF1 carries only the four path-switch drains, Rin's end, the OTA input and wire.
+     - Without D switches the DAC adds nothing to IF1, so IF1 carries only the four path-switch drains, Rin's
+       end, the OTA input and wire. The resistances were later doubled (next table), which halves the node
+       capacitance that the ratio allows but brings the OTA's input capacitance down by more.
      - Cnode fixture not built yet; the model with node charge sharing is not built yet.
    * - 3. Switch charge-injection mismatch gives a path offset of dQ*Rin/tau and a residual tone at the IF.
      - serious
-     - NMOS switches of budgeted area (32/0.4 um on IF1, 16/0.4 um on IF2); low Rin.
+     - NMOS switches of budgeted area (16/0.4 um on IF1, 8/0.4 um on IF2).
      - Not built yet: the characterization deck and the model's residual.
    * - 4. Transmission-gate switches cost 1.7 to 4.5 mW of gate drive.
      - serious
@@ -72,15 +73,21 @@ Changes made while building the first circuit
      - Severity
      - Fix or reason for none
      - Test or run that covers it
-   * - The plan's C1 = 13 pF and C2 = 6.7 pF give each path a leak of 1/16 a window, not 1/32, because Rf is
+   * - With Rin = 2 kOhm a side and C1 = 13 pF, each path leaks 1/16 a window, not 1/32, because Rf is
        connected in every window as well as Rin. The ideal loop then reaches 62 dB SQNR at -3 dBFS instead of
        about 72 dB.
      - serious
-     - C1 = 26 pF and C2 = 13.4 pF, which restores a leak of 1/32 (72 dB). A1 stays at 32, which the loop model
-       showed to be better than 64 at these values.
+     - Rin = Rf1 = 4 kOhm and Ro = Rf2 = 8 kOhm a side with the plan's C1 and C2, which restores a leak of 1/32
+       (72 dB) and halves the OTA's gm to 4 mS a side. A1 stays at 32, which the loop model showed to be better
+       than 64.
      - ``python3 -m model.ideal`` prints the ideal loop's SQNR.
-   * - D switches in series with Rf1 add 150 to 400 Ohm over corners, which moves the DAC weight by 12% and the
-       tone gain by about 1 dB.
+   * - An OTA with gm = 8 mS a side from 0.6 mW needs about 345 um of gate a side and shows 650 to 710 fF at its
+       input, four times the IF1 budget.
+     - serious
+     - gm = 4 mS a side by the rescaling above.
+     - OTA fixture prints the input and output capacitance; the node fixture prints Cnode on IF1 and IF2.
+   * - D switches in series with Rf1 add their resistance to the DAC resistor, which moves the DAC weight by
+       about 10% over corners and the tone gain by about 1 dB.
      - serious
      - Tri-state drivers at the far end of Rf, with their typical resistance taken off the resistor.
      - Modulator bench, ``gain_error_db`` at every corner.

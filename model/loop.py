@@ -13,10 +13,10 @@ PATHS = 4
 @dataclass(frozen=True)
 class Loop:
     vdd: float = 1.2
-    rside1: float = 2e3     # Rin and Rf1, each side
-    c1: float = 26e-12      # floating, per path
-    rside2: float = 4e3     # OTA Ro and Rf2, each side
-    c2: float = 13.4e-12
+    rside1: float = 4e3     # Rin and Rf1, each side
+    c1: float = 13e-12      # floating, per path
+    rside2: float = 8e3     # OTA Ro and Rf2, each side
+    c2: float = 6.7e-12
     a1: float = 32.0        # OTA gm*Ro
     tau: float = 1 / CLOCK_HZ
 

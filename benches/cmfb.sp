@@ -1,0 +1,121 @@
+* OTA common-mode loop: phase margin with the loop broken at cmo/cmi, settling from either rail
+.param tramp=20n thi=4u tlo=5u thold=50n tstop=6u
+.csparam tramp=20n thi=4u tlo=5u thold=50n tstop=6u
+Vdd vdd 0 {vdd}
+Vmid mid 0 {vdd/2}
+
+* path 1 closed, DAC 1 enabled
+Xon inp1 inn1 outp1 outn1 cmo1 cmi1 ibias1 vdd 0 ota
+Xsecon outn1 outp1 a1p1 a1n1 a1p2 a1n2 a1p3 a1n3 a1p4 a1n4 vdd 0 0 0 vdd 0 0 0
++ 0 0 0 0 0 0 0 0 vdd 0 npf_second
+Ib1 vdd ibias1 10u
+Rp1 inp1 mid 2k
+Rn1 inn1 mid 2k
+
+* every path open
+Xoff inp2 inn2 outp2 outn2 cmo2 cmi2 ibias2 vdd 0 ota
+Xsecoff outn2 outp2 a2p1 a2n1 a2p2 a2n2 a2p3 a2n3 a2p4 a2n4 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 vdd 0 npf_second
+Ib2 vdd ibias2 10u
+Rp2 inp2 mid 2k
+Rn2 inn2 mid 2k
+
+* loop break: cmi copies cmo through a 1e9 s low-pass and adds the test signal
+Rb1 cmo1 f1 1e9
+Cb1 f1 0 1
+Eb1 cmi1 inj f1 0 1
+Rb2 cmo2 f2 1e9
+Cb2 f2 0 1
+Eb2 cmi2 inj f2 0 1
+Vinj inj 0 dc 0 ac 1
+
+
+* closed loop for the transient, path 1 closed, supply ramped from zero
+Vdt vdt 0 pwl(0 0 {tramp} {vdd})
+Xtr inp3 inn3 outp3 outn3 cm3 cm3 ibias3 vdt 0 ota
+Xsectr outn3 outp3 a3p1 a3n1 a3p2 a3n2 a3p3 a3n3 a3p4 a3n4 vdt 0 0 0 vdt 0 0 0
++ 0 0 0 0 0 0 0 0 vdt 0 npf_second
+Ib3 vdt ibias3 10u
+Rp3 inp3 mid3 2k
+Rn3 inn3 mid3 2k
+Emid mid3 0 vdt 0 0.5
+
+* outputs clamped to vdd, then to ground, 50 ns each, through 50 ohm switches
+Vhi hi 0 pwl(0 0 {thi} 0 {thi+1n} 1 {thi+thold} 1 {thi+thold+1n} 0)
+Vlo lo 0 pwl(0 0 {tlo} 0 {tlo+1n} 1 {tlo+thold} 1 {tlo+thold+1n} 0)
+Shp outp3 vdt hi 0 clamp
+Shn outn3 vdt hi 0 clamp
+Slp outp3 0 lo 0 clamp
+Sln outn3 0 lo 0 clamp
+.model clamp sw vt=0.5 vh=0.1 ron=50 roff=1e12
+
+.control
+set num_threads=1
+
+* loop gain with the phase unwrapped from DC
+ac dec 50 10 10e9
+let pm = vector(2)
+let k = 0
+foreach side 1 2
+  let t = -v(cmo$side)/v(cmi$side)
+  let mag = abs(t)
+  let ph = cph(t)*180/pi
+  if ph[0] gt 90
+    let ph = ph - 360
+  end
+  let pm[k] = -180
+  let j = 1
+  while j lt length(mag)
+    if (mag[j-1] ge 1) & (mag[j] lt 1)
+      let x = (mag[j-1] - 1)/(mag[j-1] - mag[j])
+      let pm[k] = 180 + ph[j-1] + x*(ph[j] - ph[j-1])
+      break
+    end
+    let j = j + 1
+  end
+  let k = k + 1
+end
+let phase_margin_deg = vecmin(pm)
+print phase_margin_deg
+
+* release from each rail, settled within 10 mV of the value just before the next event
+save v(outp3) v(outn3)
+tran 5n $&tstop
+let ocm = (v(outp3) + v(outn3))/2
+let tevent = vector(3)
+let tevent[0] = tramp
+let tevent[1] = thi + thold
+let tevent[2] = tlo + thold
+let tnext = vector(3)
+let tnext[0] = thi
+let tnext[1] = tlo
+let tnext[2] = tstop
+let settle = vector(3)
+let k = 0
+while k lt 3
+  let tend = tnext[k] - 20n
+  let final = 0
+  let j = 0
+  while j lt length(time)
+    if time[j] le tend
+      let final = ocm[j]
+    end
+    let j = j + 1
+  end
+  let tlast = tevent[k]
+  let j = 0
+  while j lt length(time)
+    if (time[j] gt tevent[k]) & (time[j] le tend) & (abs(ocm[j] - final) gt 0.01)
+      let tlast = time[j]
+    end
+    let j = j + 1
+  end
+  let settle[k] = (tlast - tevent[k])*1e9
+  let k = k + 1
+end
+let startup_ns = settle[0]
+let settle_ns = vecmax(settle[1,2])
+print startup_ns
+print settle_ns
+.endc
+.end

@@ -2,15 +2,38 @@
 
 Each failure met while designing, with its cause and the fix.
 
-## Path leak twice the plan's value
+## Path leak twice the planned value
 
-The plan's C1 of 13 pF and C2 of 6.7 pF gave an ideal loop SQNR of 62 dB at -3 dBFS, 10 dB short of the plan's
-budget. The cause is that Rf is connected in every window as well as Rin, so each window leaks tau/(Rside C), twice
-the a1 that the plan used. C1 and C2 were doubled to 26 pF and 13.4 pF, which gives 72 dB (`python3 -m model.ideal`).
+The plan's values (Rin 2 kOhm a side with C1 = 13 pF, Ro 4 kOhm a side with C2 = 6.7 pF) gave an ideal loop SQNR
+of 62 dB at -3 dBFS, 10 dB short of the budget. Rf is connected in every window as well as Rin, so each window
+leaks tau/(Rside C), twice the a1 that the plan used. The capacitors were doubled first, which gave 72 dB, but the
+OTA then needed gm = 8 mS a side (next entry). The resistances were doubled instead (Rin = Rf1 = 4 kOhm,
+Ro = Rf2 = 8 kOhm a side) with the plan's capacitors, which gives the same 72 dB (`python3 -m model.ideal`) at half
+the OTA transconductance.
 
-## DAC gain moved by the D switches
+## OTA input capacitance at 8 mS a side
 
-With a D switch in series with each Rf1, the switch resistance (150 Ohm at tt, 355 Ohm at ss_cold for the path
-switch size) is part of the DAC resistor, so the DAC weight moved by about 12% over corners. The DAC resistors now
-connect the path capacitor's plate to a tri-state driver whose stack resistance (160 to 320 Ohm) is taken off Rf
-at its typical value; it moves less than 2% over corners.
+The first OTA met gm = 8 mS and Ro = 4 kOhm a side at 0.58 mW, but its input capacitance was 650 to 710 fF a side
+with the output open and its output capacitance 165 fF. From 230 uA, 8 mS needs gm/Id near 19 and about 345 um of
+gate a side, whose overlap capacitance alone is about 300 fF. The loop was rescaled to gm = 4 mS and Ro = 8 kOhm a
+side (previous entry).
+
+## OTA first cut, smaller faults
+
+- The ss_cold operating point failed with reltol=1e-4 and ngspice fell back to a transient one, so the cmfb bench
+  read -180 degrees. The option was removed from the bench.
+- Replica mirrors at L = 0.13 um were off by up to 50%, because their finger width and drain voltage differed from
+  the main devices'. Replicas now use the same finger width and are cascoded.
+- A plain-mirror tail ran the CMFB error amplifier 45% high (22 mV common-mode error). A cascoded two-finger
+  replica fixed it.
+- Long-channel cascode-bias diodes did not follow the short-channel threshold, leaving 70 mV across the input
+  device at ss_cold. Diodes at the main devices' current density replaced them.
+- Start-up took about 6 us with 200 kOhm gate-bias resistors, because the input common-mode step couples through
+  the large coupling capacitors. 60 kOhm brought it to 1.7 to 3.1 us.
+
+## DAC weight moved by D switches
+
+With a D switch in series with each Rf1, the switch resistance is part of the DAC resistor (355 to 710 Ohm at
+ss_cold for the path-switch sizes), so the DAC weight moved by about 10% over corners. The DAC resistors now
+connect the path capacitor's plate to a tri-state driver whose stack resistance (320 to 640 Ohm) is taken off Rf at
+its typical value; it moves about 2% over corners.

@@ -1,0 +1,81 @@
+# ifdsm: 150 MHz IF bandpass delta-sigma modulator in IHP SG13G2
+
+ifdsm digitizes a narrowband IF signal at 150 MHz (2 MHz band) for the receive chain of a radio chip. It is a
+fourth-order, partially time-interleaved bandpass delta-sigma modulator on sg13_lv devices, running from a 600 MHz
+clock and one 1.08 to 1.32 V supply over -40 to 85 C. The 600 MHz clock is divided into four non-overlapping 25%
+phases at 150 MHz. Each phase closes one path of two passive N-path resonators, so each path sees the IF as a
+baseband signal and runs as a second-order lowpass loop at 150 MS/s. The four path decisions, read in turn, form a
+600 MS/s bitstream whose noise notch sits at the IF.
+
+One class-AB OTA is shared by all four paths. It sits open-loop between the two resonators, and its output
+resistance is the input resistor of the second resonator. Only the comparators and the feedback DACs are
+interleaved, so the input resistors, the OTA and its bias are common to every path.
+
+```
+            Rin (4k a side)         OTA, shared             Ro (8k a side)
+ vinp/vinn --/\/\--+--[S1..S4]--C1,i    gm, Ro, CMFB   +--[S1..S4]--C2,i --> comparator i (clocked by ph(i+1))
+                  IF1         |     ------>|>------   IF2          |          StrongARM + NAND latch
+                              +--/\/\--< DAC1,i                    +--/\/\--< DAC2,i        |
+                                  Rf1  (tri-state, on ph i)            Rf2                  v
+                                                                                   d_i --> both DACs of path i
+ clk 600 MHz --> two-flop Johnson divider --> NOR phase gates --> p1..p4 (switches), ph1..ph4 (logic)
+```
+
+The bitstream is `Dout[4k+i-1] = d_i[k]`.
+
+## Results
+
+Every figure below names the run that made it. "Transistors" means the schematic netlists of every block in one
+ngspice transient, with estimated wire loads.
+
+RESULTS_TABLE
+
+## Blocks
+
+| Cell | View | Contents |
+|---|---|---|
+| npf_input | xschem/npf_input.sch | Rin pair; four paths of two NMOS switches (16/0.4 um) and a floating 13 pF C1; per path an Rf1 pair from the C1 plates to tri-state drivers enabled on ph_i |
+| ota | xschem/ota.sch | class-AB push-pull OTA with replica bias, CMFB and neutralization |
+| npf_second | xschem/npf_second.sch | four paths of two NMOS switches (8/0.4 um) and a floating 6.7 pF C2; Rf2 pairs and drivers as in npf_input |
+| comparator | xschem/comparator.sch | StrongARM with long-channel NMOS inputs and a NAND SR latch |
+| clkgen | xschem/clkgen.sch | clock buffer, two-flop Johnson divider, NOR phase gates, switch and logic phase drivers |
+| ifdsm | spice/ifdsm.spice | top level: the blocks, supply decoupling and wire loads |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | input | differential IF input, common mode VDD/2, 4 kOhm into each pin |
+| clk | input | 600 MHz CMOS clock; only rising edges are used |
+| ibias | input | 10 uA bias current into the pin |
+| d1 to d4 | output | latched path decisions; d_i changes within 1 ns after ph(i+1) rises |
+| ph1 to ph4 | output | buffered phases for the test mode and for capture |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+Full scale (0 dBFS) is a differential sine of peak VDD, because the DACs switch between the rails.
+
+## Where each row is measured
+
+| Row of the specification | Bench | Cell it measures |
+|---|---|---|
+| Tone gain against the ideal signal transfer, typical and every corner | benches/modulator.py with benches/modulator.sp | spice/ifdsm.spice, every block |
+| Power at typical | benches/modulator.py | spice/ifdsm.spice, every block |
+| Comparator offset sigma | benches/comparator.sp | xschem/comparator.sch |
+| CMFB phase margin | benches/cmfb.sp | xschem/ota.sch, loaded by xschem/npf_second.sch |
+| Peak SNDR, image, model agreement | not built yet (see signoff/pending) | |
+
+## Use
+
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Python 3 with numpy, scipy and
+matplotlib, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` is signed off;
+SIGNOFF OPEN means that every failure is on the pending list (`signoff/pending`).
+
+| Command | What it does |
+|---|---|
+| `make sim` | whole modulator at typical: prints the tone gain and power and writes build/sim/tt/spectrum.png, showing ngspice's progress |
+| `make test` | what CI runs: netlists from the schematics, the unit tests, then `signoff run signoff/ifdsm.toml` |
+| `make fixtures CORNER=ss_cold` | block fixtures at one corner, recorded in doc/fixtures/ |
+| `python3 -m model.ideal` | ideal signal transfer and SQNR of the nominal loop |
+
+Design notes are in doc/design.md, the review findings in doc/design_review.rst and the failures met in
+doc/failures.md.

@@ -1,0 +1,49 @@
+# Design notes
+
+## Loop
+
+Each of the four paths is closed by one 25% phase at 150 MHz, so its window is tau = T/4 = 1.667 ns. During its
+window, path i's floating capacitor C1 sees the input through Rin and its own DAC through Rf1, and C2 sees the OTA
+through its output resistance Ro and its own DAC through Rf2. Between windows both capacitors hold. With equal
+resistors on each capacitor, a window moves the differential voltage of C1 by
+
+    v1 <- v1 + (tau / (2 Rin C1)) (u + vdac - 2 v1)
+
+and that of C2 by the same form with A1 v1 in place of u, where A1 = gm Ro is the OTA's open-circuit gain. The
+model integrates these exactly (model/loop.py), with the sinusoidal input carried inside the state so that one
+matrix exponential covers a window.
+
+The leak of each capacitor is tau/(Rside C) a window, because both resistors are connected. We hold it at 1/32:
+
+| Quantity | Value |
+|---|---|
+| Rin, Rf1 | 4 kOhm each side |
+| C1 | 13 pF floating per path, two anti-parallel cap_cmim |
+| Ro, Rf2 | 8 kOhm each side |
+| C2 | 6.7 pF floating per path |
+| OTA | gm 4 mS and Ro 8 kOhm each side, A1 = 32 |
+| Loop delay | one frame: decided on ph(i+1), used in the next ph(i) |
+
+The ideal loop (ideal switches and OTA, no node capacitance, no noise) gives a tone gain of -1.42 dB for -6 dBFS at
+151 MHz under the modulator bench's stimulus and record, and 72.2 dB SQNR in the 2 MHz band at -3 dBFS
+(`python3 -m model.ideal`, model). Most of the tone loss is the window's own averaging of the IF over a quarter
+cycle (sinc(pi/4), -0.91 dB).
+
+## DACs
+
+Each DAC resistor runs from its path capacitor's plate to a tri-state driver, enabled only during ph_i, which puts
+the rail chosen by the decision on it. Between windows the far end floats and settles to the plate's voltage
+through the resistor, so it never rests at a rail. This replaced the plan's D switch to the IF node for three
+reasons: the D switch's resistance was part of the DAC resistor and moved its weight by about 10% over corners, its
+drain loaded the IF node, and the DAC charge no longer passes a switch that the input charge also passes. The
+driver's own drain capacitance returns its charge to the plate with the sign of the current decision in every
+window, which scales the DAC weight by a fixed 2% with no dependence on history. Each driver is a clocked
+inverter with its enable devices next to the output, so a decision that changes while the driver is off does not
+reach Rf. The typical stack resistance is taken off Rf.
+
+## Switches
+
+The resonator switches are NMOS only, because at ss_cold the PMOS half of a gate at mid-supply is off. At
+L = 0.4 um their threshold is lower than at minimum length, which gives the most conductance for the gate area
+at 0.54 V of drive. The IF1 switches (16/0.4 um) measure 709 Ohm and the IF2 switches (8/0.4 um) 1380 Ohm at
+ss_cold, 18% of the resistor on their node (switch_ron fixture, schematic).
