@@ -1,13 +1,13 @@
 * OTA common-mode loop: phase margin with the loop broken at cmo/cmi, settling from either rail
-.param tramp=20n thi=4u tlo=5u thold=50n tstop=6u
-.csparam tramp=20n thi=4u tlo=5u thold=50n tstop=6u
+.param tramp=20n thi=1.5u tlo=2.2u thold=50n tstop=3u
+.csparam tramp=20n thi=1.5u tlo=2.2u thold=50n tstop=3u
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
 
-* path 1 closed, DAC 1 enabled
+* path 1 closed, DAC 1 driving complementary levels
 Xon inp1 inn1 outp1 outn1 cmo1 cmi1 ibias1 vdd 0 ota
 Xsecon outn1 outp1 a1p1 a1n1 a1p2 a1n2 a1p3 a1n3 a1p4 a1n4 vdd 0 0 0 vdd 0 0 0
-+ 0 0 0 0 0 0 0 0 vdd 0 npf_second
++ vdd 0 0 0 0 0 0 0 vdd 0 npf_second
 Ib1 vdd ibias1 10u
 Rp1 inp1 mid 2k
 Rn1 inn1 mid 2k
@@ -29,13 +29,13 @@ Cb2 f2 0 1
 Eb2 cmi2 inj f2 0 1
 Vinj inj 0 dc 0 ac 1
 
-
 * closed loop for the transient, path 1 closed, supply ramped from zero
 Vdt vdt 0 pwl(0 0 {tramp} {vdd})
 Xtr inp3 inn3 outp3 outn3 cm3 cm3 ibias3 vdt 0 ota
 Xsectr outn3 outp3 a3p1 a3n1 a3p2 a3n2 a3p3 a3n3 a3p4 a3n4 vdt 0 0 0 vdt 0 0 0
-+ 0 0 0 0 0 0 0 0 vdt 0 npf_second
-Ib3 vdt ibias3 10u
++ vdt 0 0 0 0 0 0 0 vdt 0 npf_second
+* Bias current with the compliance of a PMOS mirror; an ideal source would lift the pin far above the ramping supply.
+Bib3 vdt ibias3 i=10u*(1-exp(-max(v(vdt)-v(ibias3),0)/0.05))
 Rp3 inp3 mid3 2k
 Rn3 inn3 mid3 2k
 Emid mid3 0 vdt 0 0.5
@@ -51,6 +51,9 @@ Sln outn3 0 lo 0 clamp
 
 .control
 set num_threads=1
+
+* A 1e12 ohm shunt on every node lets the ss_cold operating point of this many-instance deck converge.
+option rshunt=1e12
 
 * loop gain with the phase unwrapped from DC
 ac dec 50 10 10e9

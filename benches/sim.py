@@ -2,6 +2,7 @@
 """Run the modulator bench by hand at one corner and plot its spectrum."""
 
 import argparse
+import re
 import subprocess
 import sys
 import time
@@ -15,6 +16,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import corners  # noqa: E402
 import modulator  # noqa: E402
+
+
+PROGRESS = re.compile(r"Reference value :\s*([0-9.eE+-]+)")
+STOP = 1.507e-6
 
 
 def plot(stream, path):
@@ -46,13 +51,22 @@ def main():
     (workdir / "run.sp").write_text(modulator.deck(header, cells))
     vdd = corners.vdd(args.corner)
 
-    # ngspice shows its progress ('Reference value') on stderr
+    # ngspice reports its time point as 'Reference value'; show it every 5% of the run
     print(f"simulating 1.5 us of the whole modulator at {args.corner}; this takes 10 to 30 minutes", flush=True)
     start = time.monotonic()
+    shown = 0
     with open(workdir / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=workdir, stdout=log,
-                                env=corners.environment())
-    if result.returncode:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=workdir, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, env=corners.environment(), text=True)
+        for chunk in iter(lambda: process.stdout.read(4096), ""):
+            log.write(chunk)
+            points = PROGRESS.findall(chunk)
+            if points:
+                percent = int(100 * float(points[-1]) / STOP)
+                if percent >= shown + 5:
+                    shown = percent - percent % 5
+                    print(f"  {shown}% after {(time.monotonic() - start) / 60:.1f} min", flush=True)
+    if process.wait():
         sys.exit(f"ngspice failed; see {workdir / 'ngspice.log'}")
     figures = modulator.measure(workdir / "modulator.dat", vdd)
     stream = figures.pop("stream")

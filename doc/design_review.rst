@@ -20,18 +20,16 @@ First review
    * - 1. A DAC resistor's near end rests at a rail between its windows, and its end capacitance dumps a charge
        comparable with the resistive charge when the path reconnects (-7 dB tone gain).
      - serious
-     - No D switch. Each Rf drives the path capacitor's plate directly from a tri-state driver that is enabled
-       only in its phase, so between windows the far end floats at the plate voltage instead of a rail. The charge
-       on the driver's own drain returns to the plate with the sign of the current decision in every window, so
-       it scales the DAC weight by about 2% and does not depend on the history.
+     - No D switch. Each Rf runs from the IF node to a tri-state driver that is enabled only in its phase, so
+       between windows the far end floats at the IF node's voltage instead of a rail.
      - Modulator bench, ``gain_error_db`` at tt (transistors). The fixture that prints DAC charge per window for
        both histories is not built yet.
    * - 2. Charge sharing on the IF nodes drains the loop gain and moves the notch once Cnode*Rside/tau exceeds
        about 0.2.
      - serious
-     - Without D switches the DAC adds nothing to IF1, so IF1 carries only the four path-switch drains, Rin's
-       end, the OTA input and wire. The resistances were later doubled (next table), which halves the node
-       capacitance that the ratio allows but brings the OTA's input capacitance down by more.
+     - Without D switches, IF1 carries the four path-switch drains, the ends of Rin and the four Rf1, the OTA
+       input and wire. The resistances were later doubled (next table), which halves the node capacitance that
+       the ratio allows but brings the OTA's input capacitance down by more.
      - Cnode fixture not built yet; the model with node charge sharing is not built yet.
    * - 3. Switch charge-injection mismatch gives a path offset of dQ*Rin/tau and a residual tone at the IF.
      - serious
@@ -90,6 +88,13 @@ Changes made while building the first circuit
        about 10% over corners and the tone gain by about 1 dB.
      - serious
      - Tri-state drivers at the far end of Rf, with their typical resistance taken off the resistor.
+     - Modulator bench, ``gain_error_db`` at every corner.
+   * - With the DAC on the path capacitor's plate, only the input current crosses the path switch, so the OTA
+       sees Ron/Rin of the input directly, A1 times over. The tone gain came out 1.1 dB above the ideal at tt on
+       transistors, and the extended loop model put ss_cold at +3.4 dB.
+     - serious
+     - Rf joins the IF node, so the switch carries the integrator's own current. Rf is scaled by the enabled share
+       of the window (0.962), because Rin also charges the node in the non-overlap.
      - Modulator bench, ``gain_error_db`` at every corner.
 
 Second review

@@ -53,12 +53,12 @@ T {13 pF floating as two anti-parallel halves} 280 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 250 -80 0 0 {name=CB1 model=cap_cmim w=65.8e-6 l=65.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 -110 0 1 {name=l37 lab=c1n1}
 C {lab_pin.sym} 250 -50 0 1 {name=l38 lab=c1p1}
-C {sg13g2_pr/rppd.sym} 0 80 0 0 {name=RFP1 w=4e-6 l=54.98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 50 0 1 {name=l39 lab=c1p1}
+C {sg13g2_pr/rppd.sym} 0 80 0 0 {name=RFP1 w=2e-6 l=26.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 50 0 1 {name=l39 lab=ifp}
 C {lab_pin.sym} 0 110 0 1 {name=l40 lab=fp1}
-T {Rf1: 4k less the typical driver Ron} 30 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 250 80 0 0 {name=RFN1 w=4e-6 l=54.98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 250 50 0 1 {name=l41 lab=c1n1}
+T {Rf1 = Rin x 0.962 less driver Ron: Rin also charges IF1 in the non-overlap. 2 um wide for less IF1 capacitance} 30 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 80 0 0 {name=RFN1 w=2e-6 l=26.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 250 50 0 1 {name=l41 lab=ifn}
 C {lab_pin.sym} 250 110 0 1 {name=l42 lab=fn1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MIP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l43 lab=phb1}
@@ -129,11 +129,11 @@ C {lab_pin.sym} 850 -170 0 1 {name=l92 lab=c1n2}
 C {sg13g2_pr/cap_cmim.sym} 850 -80 0 0 {name=CB2 model=cap_cmim w=65.8e-6 l=65.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 850 -110 0 1 {name=l93 lab=c1n2}
 C {lab_pin.sym} 850 -50 0 1 {name=l94 lab=c1p2}
-C {sg13g2_pr/rppd.sym} 600 80 0 0 {name=RFP2 w=4e-6 l=54.98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 50 0 1 {name=l95 lab=c1p2}
+C {sg13g2_pr/rppd.sym} 600 80 0 0 {name=RFP2 w=2e-6 l=26.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 50 0 1 {name=l95 lab=ifp}
 C {lab_pin.sym} 600 110 0 1 {name=l96 lab=fp2}
-C {sg13g2_pr/rppd.sym} 850 80 0 0 {name=RFN2 w=4e-6 l=54.98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 850 50 0 1 {name=l97 lab=c1n2}
+C {sg13g2_pr/rppd.sym} 850 80 0 0 {name=RFN2 w=2e-6 l=26.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 850 50 0 1 {name=l97 lab=ifn}
 C {lab_pin.sym} 850 110 0 1 {name=l98 lab=fn2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 240 0 0 {name=MIP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l99 lab=phb2}
@@ -202,11 +202,11 @@ C {lab_pin.sym} 1450 -170 0 1 {name=l148 lab=c1n3}
 C {sg13g2_pr/cap_cmim.sym} 1450 -80 0 0 {name=CB3 model=cap_cmim w=65.8e-6 l=65.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1450 -110 0 1 {name=l149 lab=c1n3}
 C {lab_pin.sym} 1450 -50 0 1 {name=l150 lab=c1p3}
-C {sg13g2_pr/rppd.sym} 1200 80 0 0 {name=RFP3 w=4e-6 l=54.98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 50 0 1 {name=l151 lab=c1p3}
+C {sg13g2_pr/rppd.sym} 1200 80 0 0 {name=RFP3 w=2e-6 l=26.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 50 0 1 {name=l151 lab=ifp}
 C {lab_pin.sym} 1200 110 0 1 {name=l152 lab=fp3}
-C {sg13g2_pr/rppd.sym} 1450 80 0 0 {name=RFN3 w=4e-6 l=54.98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1450 50 0 1 {name=l153 lab=c1n3}
+C {sg13g2_pr/rppd.sym} 1450 80 0 0 {name=RFN3 w=2e-6 l=26.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1450 50 0 1 {name=l153 lab=ifn}
 C {lab_pin.sym} 1450 110 0 1 {name=l154 lab=fn3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MIP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l155 lab=phb3}
@@ -275,11 +275,11 @@ C {lab_pin.sym} 2050 -170 0 1 {name=l204 lab=c1n4}
 C {sg13g2_pr/cap_cmim.sym} 2050 -80 0 0 {name=CB4 model=cap_cmim w=65.8e-6 l=65.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2050 -110 0 1 {name=l205 lab=c1n4}
 C {lab_pin.sym} 2050 -50 0 1 {name=l206 lab=c1p4}
-C {sg13g2_pr/rppd.sym} 1800 80 0 0 {name=RFP4 w=4e-6 l=54.98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 50 0 1 {name=l207 lab=c1p4}
+C {sg13g2_pr/rppd.sym} 1800 80 0 0 {name=RFP4 w=2e-6 l=26.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 50 0 1 {name=l207 lab=ifp}
 C {lab_pin.sym} 1800 110 0 1 {name=l208 lab=fp4}
-C {sg13g2_pr/rppd.sym} 2050 80 0 0 {name=RFN4 w=4e-6 l=54.98e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2050 50 0 1 {name=l209 lab=c1n4}
+C {sg13g2_pr/rppd.sym} 2050 80 0 0 {name=RFN4 w=2e-6 l=26.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2050 50 0 1 {name=l209 lab=ifn}
 C {lab_pin.sym} 2050 110 0 1 {name=l210 lab=fn4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 240 0 0 {name=MIP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 1 {name=l211 lab=phb4}

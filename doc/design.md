@@ -31,15 +31,22 @@ cycle (sinc(pi/4), -0.91 dB).
 
 ## DACs
 
-Each DAC resistor runs from its path capacitor's plate to a tri-state driver, enabled only during ph_i, which puts
-the rail chosen by the decision on it. Between windows the far end floats and settles to the plate's voltage
-through the resistor, so it never rests at a rail. This replaced the plan's D switch to the IF node for three
-reasons: the D switch's resistance was part of the DAC resistor and moved its weight by about 10% over corners, its
-drain loaded the IF node, and the DAC charge no longer passes a switch that the input charge also passes. The
-driver's own drain capacitance returns its charge to the plate with the sign of the current decision in every
-window, which scales the DAC weight by a fixed 2% with no dependence on history. Each driver is a clocked
-inverter with its enable devices next to the output, so a decision that changes while the driver is off does not
-reach Rf. The typical stack resistance is taken off Rf.
+Each DAC resistor runs from its resonator's IF node to a tri-state driver, enabled only during ph_i, which puts
+the rail chosen by the decision on it. Between windows the far end floats and settles to the IF node's voltage
+through the resistor, so it never rests at a rail. This replaced the plan's D switch for two reasons: the D
+switch's resistance was part of the DAC resistor and moved its weight by about 10% over corners, and its drain
+loaded the IF node. Each driver is a clocked inverter with its enable devices next to the output, so a decision
+that changes while the driver is off does not reach Rf.
+
+The DAC joins the IF node rather than the path capacitor's plate, because the OTA senses the IF node. A path
+switch of resistance Ron puts Ron times the current into C1 on top of v1. If only the input current flowed through
+the switch, the OTA would see a share Ron/Rin of the input directly, A1 times over, which lifted the tone gain by
+1.1 dB at tt on transistors and by about 3.4 dB at ss_cold in the extended loop model. With the DAC current
+through the same switch, the OTA sees Ron times the integrator's own current, which is small in band.
+
+Rin charges the IF node during the non-overlap too, and that charge passes to the next path, while a DAC drives
+only while it is enabled. Rf is therefore Rin (or Ro) times 0.962, the typical enabled share of a window, less the
+driver's typical stack resistance (439 Ohm for DAC1 and 895 Ohm for DAC2 at tt, 100 mV across).
 
 ## Switches
 

@@ -37,3 +37,13 @@ With a D switch in series with each Rf1, the switch resistance is part of the DA
 ss_cold for the path-switch sizes), so the DAC weight moved by about 10% over corners. The DAC resistors now
 connect the path capacitor's plate to a tri-state driver whose stack resistance (320 to 640 Ohm) is taken off Rf at
 its typical value; it moves about 2% over corners.
+
+## Input fed forward through the switch resistance
+
+The first whole-modulator run at tt (`make sim`, transistors) gave a tone gain of -0.31 dB against the ideal
+-1.42 dB, an error of +1.11 dB beyond the 1 dB limit. The DACs then drove the path capacitor's plates, so only the
+input current crossed the path switch, and the OTA, which senses the IF node, saw Ron/Rin of the input (8% at tt,
+18% at ss_cold) on top of v1, amplified A1 times. A loop model with switch resistance, node capacitance and
+non-overlap reproduced it (+1.5 dB at tt, +3.4 dB at ss_cold). Rf now joins the IF node, so the switch carries the
+integrator's own current, and Rf is scaled by the enabled share of the window. The same model then gives +0.3,
++1.0 and +0.1 dB at tt, ss_cold and ff_hot.
