@@ -36,7 +36,7 @@ def prepare(workdir, corner):
     (workdir / "header.spice").write_text(header(corner))
     cells = "".join((ROOT / "build/netlist" / f"{cell}.spice").read_text() for cell in CELLS)
     (workdir / "cells.spice").write_text(cells)
-    (workdir / ".spiceinit").write_text((MODELS.parent / ".spiceinit").read_text())
+    (workdir / ".spiceinit").write_text("set num_threads=1\n" + (MODELS.parent / ".spiceinit").read_text())
     return workdir / "header.spice", workdir / "cells.spice"
 
 

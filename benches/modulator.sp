@@ -34,12 +34,12 @@ XW6 ph2 0 cparasitic C=20f
 XW7 ph3 0 cparasitic C=20f
 XW8 ph4 0 cparasitic C=20f
 
-* The idle tri-state drivers leave stack nodes with no DC path, and the ss_cold operating point fails without
-* a shunt on every node.
-.option rshunt=1e12
+* The idle tri-state drivers leave stack nodes with no DC path, and the operating point fails at some corners
+* without a 1 GOhm shunt on every node, which is over 4000 times the largest resistor in the IP.
+.option rshunt=1e9
 
 .save v(d1) v(d2) v(d3) v(d4) v(ph1) v(ph2) v(ph3) v(ph4) i(vdd)
-.tran 50p 1.507u
+.tran 50p 1.52u
 
 .control
 set wr_singlescale

@@ -18,8 +18,8 @@ import corners  # noqa: E402
 import modulator  # noqa: E402
 
 
-PROGRESS = re.compile(r"Reference value :\s*([0-9.eE+-]+)")
-STOP = 1.507e-6
+PROGRESS = re.compile(r"Reference value :\s*([0-9.]+e[-+][0-9][0-9])")
+STOP = 1.52e-6
 
 
 def plot(stream, path):

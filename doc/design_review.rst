@@ -50,7 +50,8 @@ First review
    * - 7. The cmfb bench cannot fail for swapped error-amplifier inputs.
      - serious
      - Phase read unwrapped from DC, so positive feedback reads below zero; outputs released from each rail.
-     - cmfb bench at every corner. The planted swap is not built yet.
+     - cmfb bench at every corner, and the planted fault ``cmfb_swap`` (the error amplifier's inputs swapped),
+       which must fail row cmfb_phase_margin.
    * - 8. The test-mode bench never reaches the counter limits.
      - moderate
      - Directed streams for the test-mode bench.
@@ -96,6 +97,12 @@ Changes made while building the first circuit
      - Rf joins the IF node, so the switch carries the integrator's own current. Rf is scaled by the enabled share
        of the window (0.962), because Rin also charges the node in the non-overlap.
      - Modulator bench, ``gain_error_db`` at every corner.
+   * - With the DAC on the IF node, the OTA sees Ron times the integrator's current, which carries the full DAC
+       step: at ss_cold the OTA's input reached 0.13 V a side, the OTA saturated and the paths stuck
+       (``paths_active`` 3).
+     - serious
+     - The OTA senses each path capacitor through its own Kelvin switch, which carries no signal current.
+     - Modulator bench at every corner; the node fixture prints the sense node's capacitance.
 
 Second review
 -------------

@@ -5,11 +5,12 @@
 Xclk clk p1 p2 p3 p4 ph1 ph2 ph3 ph4 vdd vss clkgen
 
 * input resonator and first DAC
-Xin vinp vinn if1p if1n p1 p2 p3 p4 ph1 ph2 ph3 ph4 d1 db1 d2 db2 d3 db3 d4 db4 vdd vss npf_input
+Xin vinp vinn if1p if1n sen1p sen1n p1 p2 p3 p4 ph1 ph2 ph3 ph4 d1 db1 d2 db2 d3 db3 d4 db4 vdd vss npf_input
 
 * shared IF amplifier
 * It inverts, so its outputs cross over to IF2. cmo and cmi close the CMFB loop here, where the cmfb bench breaks it.
-Xota if1p if1n if2n if2p cm cm ibias vdd vss ota
+* Its inputs are the Kelvin sense nodes of the input resonator, which carry no signal current.
+Xota sen1p sen1n if2n if2p cm cm ibias vdd vss ota
 
 * second resonator and second DAC
 Xsec if2p if2n c2p1 c2n1 c2p2 c2n2 c2p3 c2n3 c2p4 c2n4 p1 p2 p3 p4 ph1 ph2 ph3 ph4
@@ -47,6 +48,8 @@ XWB3 db3 vss cparasitic C=15f
 XWB4 db4 vss cparasitic C=15f
 XWI1 if1p vss cparasitic C=15f
 XWI2 if1n vss cparasitic C=15f
+XWS1 sen1p vss cparasitic C=15f
+XWS2 sen1n vss cparasitic C=15f
 XWO1 if2p vss cparasitic C=15f
 XWO2 if2n vss cparasitic C=15f
 XWC1 c2p1 vss cparasitic C=5f

@@ -12,11 +12,11 @@ resistance is the input resistor of the second resonator. Only the comparators a
 interleaved, so the input resistors, the OTA and its bias are common to every path.
 
 ```
-            Rin (4k a side)                   OTA, shared                Ro (8k a side)
- vinp/vinn --/\/\--+--[S1..S4]--C1,i      gm, Ro, CMFB      +--[S1..S4]--C2,i --> comparator i (clocked by ph(i+1))
-                   |  IF1             ------>|>------  IF2  |                       StrongARM + NAND latch
-                   +--/\/\--< DAC1,i (tri-state, on ph i)    +--/\/\--< DAC2,i               |
-                       Rf1                                       Rf2                         v
+            Rin (4k a side)                          OTA, shared             Ro (8k a side)
+ vinp/vinn --/\/\--+--[S1..S4]--C1,i--[K1..K4]--+  gm, Ro, CMFB      +--[S1..S4]--C2,i --> comparator i (on ph(i+1))
+                   |  IF1                 sense +------>|>-------+ IF2                 StrongARM + NAND latch
+                   +--/\/\--< DAC1,i                             +--/\/\--< DAC2,i              |
+                       Rf1  (tri-state, on ph i)                      Rf2                       v
                                                                           d_i --> both DACs of path i
  clk 600 MHz --> two-flop Johnson divider --> NOR phase gates --> p1..p4 (switches), ph1..ph4 (logic)
 ```
@@ -34,7 +34,7 @@ RESULTS_TABLE
 
 | Cell | View | Contents |
 |---|---|---|
-| npf_input | xschem/npf_input.sch | Rin pair; four paths of two NMOS switches (16/0.4 um) and a floating 13 pF C1; per path an Rf1 pair from IF1 to tri-state drivers enabled on ph_i |
+| npf_input | xschem/npf_input.sch | Rin pair; four paths of two NMOS switches (16/0.4 um), two Kelvin sense switches (4/0.4 um) to the OTA and a floating 13 pF C1; per path an Rf1 pair from IF1 to tri-state drivers enabled on ph_i |
 | ota | xschem/ota.sch | cascoded class-AB inverter pair with AC-coupled gates, replica bias from ibias, CMFB through a resistive sense pair that also sets Ro |
 | npf_second | xschem/npf_second.sch | four paths of two NMOS switches (8/0.4 um) and a floating 6.7 pF C2; Rf2 pairs and drivers as in npf_input |
 | comparator | xschem/comparator.sch | StrongARM with long-channel NMOS inputs and a NAND SR latch |

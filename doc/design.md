@@ -38,11 +38,14 @@ switch's resistance was part of the DAC resistor and moved its weight by about 1
 loaded the IF node. Each driver is a clocked inverter with its enable devices next to the output, so a decision
 that changes while the driver is off does not reach Rf.
 
-The DAC joins the IF node rather than the path capacitor's plate, because the OTA senses the IF node. A path
-switch of resistance Ron puts Ron times the current into C1 on top of v1. If only the input current flowed through
-the switch, the OTA would see a share Ron/Rin of the input directly, A1 times over, which lifted the tone gain by
-1.1 dB at tt on transistors and by about 3.4 dB at ss_cold in the extended loop model. With the DAC current
-through the same switch, the OTA sees Ron times the integrator's own current, which is small in band.
+The OTA senses each path's capacitor through a second, Kelvin switch per side (4/0.4 um), which carries no
+signal current. The first whole-modulator runs sensed the IF node itself, and a path switch of resistance Ron
+then put Ron times the window's current on top of v1. With the DAC on the capacitor's plate, only the input
+current crossed the switch, and the OTA saw a share Ron/Rin of the input directly, A1 times over: the tone gain
+came out 1.1 dB above the ideal at tt. With the DAC on the IF node, the OTA saw Ron times the integrator's current,
+which carries the full DAC step. At ss_cold (Ron 715 Ohm) that was 0.13 V a side at the OTA's input, which
+saturated it and stalled the loop. With the Kelvin switch, the loop model puts the OTA's input within 19 mV a side
+at every corner. The DAC stays on the IF node, so that its current and the input current see the same switch.
 
 Rin charges the IF node during the non-overlap too, and that charge passes to the next path, while a DAC drives
 only while it is enabled. Rf is therefore Rin (or Ro) times 0.962, the typical enabled share of a window, less the
@@ -52,5 +55,5 @@ driver's typical stack resistance (439 Ohm for DAC1 and 895 Ohm for DAC2 at tt, 
 
 The resonator switches are NMOS only, because at ss_cold the PMOS half of a gate at mid-supply is off. At
 L = 0.4 um their threshold is lower than at minimum length, which gives the most conductance for the gate area
-at 0.54 V of drive. The IF1 switches (16/0.4 um) measure 709 Ohm and the IF2 switches (8/0.4 um) 1380 Ohm at
-ss_cold, 18% of the resistor on their node (switch_ron fixture, schematic).
+at 0.54 V of drive. The IF1 switches (16/0.4 um) measure 715 Ohm and the IF2 switches (8/0.4 um) 1432 Ohm at
+ss_cold, 18% of the resistor on their node (switch_ron fixture at ss_cold, schematic).

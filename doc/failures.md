@@ -47,3 +47,18 @@ input current crossed the path switch, and the OTA, which senses the IF node, sa
 non-overlap reproduced it (+1.5 dB at tt, +3.4 dB at ss_cold). Rf now joins the IF node, so the switch carries the
 integrator's own current, and Rf is scaled by the enabled share of the window. The same model then gives +0.3,
 +1.0 and +0.1 dB at tt, ss_cold and ff_hot.
+
+## OTA overloaded by the switch drop
+
+With the DAC on the IF node, the first ss_cold run of the whole modulator stuck: d1 stayed low and d2 to d4 high
+for tens of frames, the IF1 node swung 0.6 V differential, the OTA's outputs sat at the rails and the path
+capacitor plates went below ground. The OTA sensed the IF node, which carries Ron times the integrator's current on
+top of the plate voltage, and that current holds the full DAC step in every window (0.13 V a side at the OTA's
+input in the loop model, against a linear range of 50 mV). Each path now has a Kelvin switch per side from its
+capacitor plate to a separate sense node that feeds the OTA and carries no signal current.
+
+## Operating point at some corners
+
+The whole modulator's operating point failed at tt once and at ss_cold once (gmin and source stepping, then the
+transient operating point, all failed). The idle tri-state drivers leave stack nodes with no DC path. A 1 GOhm
+shunt on every node (`rshunt`) in the modulator bench made it converge at all three corners.
