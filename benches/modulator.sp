@@ -38,6 +38,18 @@ XW8 ph4 0 cparasitic C=20f
 * without a 1 GOhm shunt on every node, which is over 4000 times the largest resistor in the IP.
 .option rshunt=1e9
 
+* path capacitors discharged at the start
+* The operating point is solved with these plates held, then released. Left free, the operating point charges
+* the path that is closed at t = 0 to the DAC's full level, and the loop starts far outside its range.
+.ic v(xdut.xin.c1p1)={vdd/2} v(xdut.c2p1)={vdd/2}
+.ic v(xdut.xin.c1n1)={vdd/2} v(xdut.c2n1)={vdd/2}
+.ic v(xdut.xin.c1p2)={vdd/2} v(xdut.c2p2)={vdd/2}
+.ic v(xdut.xin.c1n2)={vdd/2} v(xdut.c2n2)={vdd/2}
+.ic v(xdut.xin.c1p3)={vdd/2} v(xdut.c2p3)={vdd/2}
+.ic v(xdut.xin.c1n3)={vdd/2} v(xdut.c2n3)={vdd/2}
+.ic v(xdut.xin.c1p4)={vdd/2} v(xdut.c2p4)={vdd/2}
+.ic v(xdut.xin.c1n4)={vdd/2} v(xdut.c2n4)={vdd/2}
+
 .save v(d1) v(d2) v(d3) v(d4) v(ph1) v(ph2) v(ph3) v(ph4) i(vdd)
 .tran 50p 1.52u
 

@@ -103,6 +103,13 @@ Changes made while building the first circuit
      - serious
      - The OTA senses each path capacitor through its own Kelvin switch, which carries no signal current.
      - Modulator bench at every corner; the node fixture prints the sense node's capacitance.
+   * - A floating path capacitor's plates have only switch junctions to ground, so the switches' charge pulls
+       both plates about 0.8 V down when they open. Idle switches then conduct, and the comparator's input common
+       mode falls out of range at ss_cold.
+     - serious
+     - 1 pF to ground on each C1 plate and 0.5 pF on each C2 plate, with the floating capacitors reduced to keep
+       13 pF and 6.7 pF.
+     - Modulator bench at every corner.
 
 Second review
 -------------

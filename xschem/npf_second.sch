@@ -44,288 +44,313 @@ C {lab_pin.sym} 20 -110 0 1 {name=l33 lab=ifn}
 C {lab_pin.sym} -20 -80 0 0 {name=l34 lab=p1}
 C {lab_pin.sym} 20 -50 0 1 {name=l35 lab=c2n1}
 C {lab_pin.sym} 20 -80 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 250 -200 0 0 {name=CA1 model=cap_cmim w=47.2e-6 l=47.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 -200 0 0 {name=CA1 model=cap_cmim w=46.3e-6 l=46.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 -230 0 1 {name=l37 lab=c2p1}
 C {lab_pin.sym} 250 -170 0 1 {name=l38 lab=c2n1}
-T {6.7 pF floating as two anti-parallel halves} 280 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 250 -80 0 0 {name=CB1 model=cap_cmim w=47.2e-6 l=47.2e-6 m=1 spiceprefix=X}
+T {6.45 pF floating as two anti-parallel halves, 6.7 pF with the plate caps} 280 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 250 -80 0 0 {name=CB1 model=cap_cmim w=46.3e-6 l=46.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 -110 0 1 {name=l39 lab=c2n1}
 C {lab_pin.sym} 250 -50 0 1 {name=l40 lab=c2p1}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CGP1 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -230 0 1 {name=l41 lab=c2p1}
+C {lab_pin.sym} 400 -170 0 1 {name=l42 lab=vss}
+T {0.5 pF a plate holds the comparator's input common mode against the switches' charge} 430 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -80 0 0 {name=CGN1 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -110 0 1 {name=l43 lab=c2n1}
+C {lab_pin.sym} 400 -50 0 1 {name=l44 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 80 0 0 {name=RFP1 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 50 0 1 {name=l41 lab=ifp}
-C {lab_pin.sym} 0 110 0 1 {name=l42 lab=fp1}
+C {lab_pin.sym} 0 50 0 1 {name=l45 lab=ifp}
+C {lab_pin.sym} 0 110 0 1 {name=l46 lab=fp1}
 T {Rf2 = Ro x 0.962 less driver Ron, 2 um wide, as Rf1} 30 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 80 0 0 {name=RFN1 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 250 50 0 1 {name=l43 lab=ifn}
-C {lab_pin.sym} 250 110 0 1 {name=l44 lab=fn1}
+C {lab_pin.sym} 250 50 0 1 {name=l47 lab=ifn}
+C {lab_pin.sym} 250 110 0 1 {name=l48 lab=fn1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MIP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l45 lab=phb1}
-C {lab_pin.sym} -20 240 0 0 {name=l46 lab=ph1}
-C {lab_pin.sym} 20 210 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 20 240 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 20 270 0 1 {name=l49 lab=phb1}
+C {lab_pin.sym} -20 240 0 0 {name=l50 lab=ph1}
+C {lab_pin.sym} 20 210 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 20 240 0 1 {name=l52 lab=vdd}
 T {enable inverter} 50 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=MIN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 310 0 1 {name=l49 lab=phb1}
-C {lab_pin.sym} -20 340 0 0 {name=l50 lab=ph1}
-C {lab_pin.sym} 20 370 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 20 340 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 20 310 0 1 {name=l53 lab=phb1}
+C {lab_pin.sym} -20 340 0 0 {name=l54 lab=ph1}
+C {lab_pin.sym} 20 370 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 20 340 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MDPU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 530 0 1 {name=l53 lab=up1}
-C {lab_pin.sym} -20 500 0 0 {name=l54 lab=q1}
-C {lab_pin.sym} 20 470 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 20 500 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 20 530 0 1 {name=l57 lab=up1}
+C {lab_pin.sym} -20 500 0 0 {name=l58 lab=q1}
+C {lab_pin.sym} 20 470 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 20 500 0 1 {name=l60 lab=vdd}
 T {half the first DAC's driver for twice its Rf} 50 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MEPU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l57 lab=fp1}
-C {lab_pin.sym} -20 600 0 0 {name=l58 lab=phb1}
-C {lab_pin.sym} 20 570 0 1 {name=l59 lab=up1}
-C {lab_pin.sym} 20 600 0 1 {name=l60 lab=vdd}
+C {lab_pin.sym} 20 630 0 1 {name=l61 lab=fp1}
+C {lab_pin.sym} -20 600 0 0 {name=l62 lab=phb1}
+C {lab_pin.sym} 20 570 0 1 {name=l63 lab=up1}
+C {lab_pin.sym} 20 600 0 1 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MEPD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 670 0 1 {name=l61 lab=fp1}
-C {lab_pin.sym} -20 700 0 0 {name=l62 lab=ph1}
-C {lab_pin.sym} 20 730 0 1 {name=l63 lab=dp1}
-C {lab_pin.sym} 20 700 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 20 670 0 1 {name=l65 lab=fp1}
+C {lab_pin.sym} -20 700 0 0 {name=l66 lab=ph1}
+C {lab_pin.sym} 20 730 0 1 {name=l67 lab=dp1}
+C {lab_pin.sym} 20 700 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MDPD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l65 lab=dp1}
-C {lab_pin.sym} -20 800 0 0 {name=l66 lab=q1}
-C {lab_pin.sym} 20 830 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 20 800 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 20 770 0 1 {name=l69 lab=dp1}
+C {lab_pin.sym} -20 800 0 0 {name=l70 lab=q1}
+C {lab_pin.sym} 20 830 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 20 800 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 500 0 0 {name=MDNU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 530 0 1 {name=l69 lab=un1}
-C {lab_pin.sym} 230 500 0 0 {name=l70 lab=qb1}
-C {lab_pin.sym} 270 470 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 270 500 0 1 {name=l72 lab=vdd}
+C {lab_pin.sym} 270 530 0 1 {name=l73 lab=un1}
+C {lab_pin.sym} 230 500 0 0 {name=l74 lab=qb1}
+C {lab_pin.sym} 270 470 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 270 500 0 1 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 600 0 0 {name=MENU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 630 0 1 {name=l73 lab=fn1}
-C {lab_pin.sym} 230 600 0 0 {name=l74 lab=phb1}
-C {lab_pin.sym} 270 570 0 1 {name=l75 lab=un1}
-C {lab_pin.sym} 270 600 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 270 630 0 1 {name=l77 lab=fn1}
+C {lab_pin.sym} 230 600 0 0 {name=l78 lab=phb1}
+C {lab_pin.sym} 270 570 0 1 {name=l79 lab=un1}
+C {lab_pin.sym} 270 600 0 1 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 700 0 0 {name=MEND1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 670 0 1 {name=l77 lab=fn1}
-C {lab_pin.sym} 230 700 0 0 {name=l78 lab=ph1}
-C {lab_pin.sym} 270 730 0 1 {name=l79 lab=dn1}
-C {lab_pin.sym} 270 700 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 270 670 0 1 {name=l81 lab=fn1}
+C {lab_pin.sym} 230 700 0 0 {name=l82 lab=ph1}
+C {lab_pin.sym} 270 730 0 1 {name=l83 lab=dn1}
+C {lab_pin.sym} 270 700 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 800 0 0 {name=MDND1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 770 0 1 {name=l81 lab=dn1}
-C {lab_pin.sym} 230 800 0 0 {name=l82 lab=qb1}
-C {lab_pin.sym} 270 830 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 270 800 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 270 770 0 1 {name=l85 lab=dn1}
+C {lab_pin.sym} 230 800 0 0 {name=l86 lab=qb1}
+C {lab_pin.sym} 270 830 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 270 800 0 1 {name=l88 lab=vss}
 T {path 2} 600 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MSP2 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -230 0 1 {name=l85 lab=ifp}
-C {lab_pin.sym} 580 -200 0 0 {name=l86 lab=p2}
-C {lab_pin.sym} 620 -170 0 1 {name=l87 lab=c2p2}
-C {lab_pin.sym} 620 -200 0 1 {name=l88 lab=vss}
+C {lab_pin.sym} 620 -230 0 1 {name=l89 lab=ifp}
+C {lab_pin.sym} 580 -200 0 0 {name=l90 lab=p2}
+C {lab_pin.sym} 620 -170 0 1 {name=l91 lab=c2p2}
+C {lab_pin.sym} 620 -200 0 1 {name=l92 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MSN2 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -110 0 1 {name=l89 lab=ifn}
-C {lab_pin.sym} 580 -80 0 0 {name=l90 lab=p2}
-C {lab_pin.sym} 620 -50 0 1 {name=l91 lab=c2n2}
-C {lab_pin.sym} 620 -80 0 1 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 850 -200 0 0 {name=CA2 model=cap_cmim w=47.2e-6 l=47.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 850 -230 0 1 {name=l93 lab=c2p2}
-C {lab_pin.sym} 850 -170 0 1 {name=l94 lab=c2n2}
-C {sg13g2_pr/cap_cmim.sym} 850 -80 0 0 {name=CB2 model=cap_cmim w=47.2e-6 l=47.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 850 -110 0 1 {name=l95 lab=c2n2}
-C {lab_pin.sym} 850 -50 0 1 {name=l96 lab=c2p2}
+C {lab_pin.sym} 620 -110 0 1 {name=l93 lab=ifn}
+C {lab_pin.sym} 580 -80 0 0 {name=l94 lab=p2}
+C {lab_pin.sym} 620 -50 0 1 {name=l95 lab=c2n2}
+C {lab_pin.sym} 620 -80 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 850 -200 0 0 {name=CA2 model=cap_cmim w=46.3e-6 l=46.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 850 -230 0 1 {name=l97 lab=c2p2}
+C {lab_pin.sym} 850 -170 0 1 {name=l98 lab=c2n2}
+C {sg13g2_pr/cap_cmim.sym} 850 -80 0 0 {name=CB2 model=cap_cmim w=46.3e-6 l=46.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 850 -110 0 1 {name=l99 lab=c2n2}
+C {lab_pin.sym} 850 -50 0 1 {name=l100 lab=c2p2}
+C {sg13g2_pr/cap_cmim.sym} 1000 -200 0 0 {name=CGP2 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -230 0 1 {name=l101 lab=c2p2}
+C {lab_pin.sym} 1000 -170 0 1 {name=l102 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1000 -80 0 0 {name=CGN2 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -110 0 1 {name=l103 lab=c2n2}
+C {lab_pin.sym} 1000 -50 0 1 {name=l104 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 80 0 0 {name=RFP2 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 600 50 0 1 {name=l97 lab=ifp}
-C {lab_pin.sym} 600 110 0 1 {name=l98 lab=fp2}
+C {lab_pin.sym} 600 50 0 1 {name=l105 lab=ifp}
+C {lab_pin.sym} 600 110 0 1 {name=l106 lab=fp2}
 C {sg13g2_pr/rppd.sym} 850 80 0 0 {name=RFN2 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 850 50 0 1 {name=l99 lab=ifn}
-C {lab_pin.sym} 850 110 0 1 {name=l100 lab=fn2}
+C {lab_pin.sym} 850 50 0 1 {name=l107 lab=ifn}
+C {lab_pin.sym} 850 110 0 1 {name=l108 lab=fn2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 240 0 0 {name=MIP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l101 lab=phb2}
-C {lab_pin.sym} 580 240 0 0 {name=l102 lab=ph2}
-C {lab_pin.sym} 620 210 0 1 {name=l103 lab=vdd}
-C {lab_pin.sym} 620 240 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 620 270 0 1 {name=l109 lab=phb2}
+C {lab_pin.sym} 580 240 0 0 {name=l110 lab=ph2}
+C {lab_pin.sym} 620 210 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 620 240 0 1 {name=l112 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=MIN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 310 0 1 {name=l105 lab=phb2}
-C {lab_pin.sym} 580 340 0 0 {name=l106 lab=ph2}
-C {lab_pin.sym} 620 370 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 620 340 0 1 {name=l108 lab=vss}
+C {lab_pin.sym} 620 310 0 1 {name=l113 lab=phb2}
+C {lab_pin.sym} 580 340 0 0 {name=l114 lab=ph2}
+C {lab_pin.sym} 620 370 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 620 340 0 1 {name=l116 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MDPU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 530 0 1 {name=l109 lab=up2}
-C {lab_pin.sym} 580 500 0 0 {name=l110 lab=q2}
-C {lab_pin.sym} 620 470 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 620 500 0 1 {name=l112 lab=vdd}
+C {lab_pin.sym} 620 530 0 1 {name=l117 lab=up2}
+C {lab_pin.sym} 580 500 0 0 {name=l118 lab=q2}
+C {lab_pin.sym} 620 470 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 620 500 0 1 {name=l120 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MEPU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 630 0 1 {name=l113 lab=fp2}
-C {lab_pin.sym} 580 600 0 0 {name=l114 lab=phb2}
-C {lab_pin.sym} 620 570 0 1 {name=l115 lab=up2}
-C {lab_pin.sym} 620 600 0 1 {name=l116 lab=vdd}
+C {lab_pin.sym} 620 630 0 1 {name=l121 lab=fp2}
+C {lab_pin.sym} 580 600 0 0 {name=l122 lab=phb2}
+C {lab_pin.sym} 620 570 0 1 {name=l123 lab=up2}
+C {lab_pin.sym} 620 600 0 1 {name=l124 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MEPD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 670 0 1 {name=l117 lab=fp2}
-C {lab_pin.sym} 580 700 0 0 {name=l118 lab=ph2}
-C {lab_pin.sym} 620 730 0 1 {name=l119 lab=dp2}
-C {lab_pin.sym} 620 700 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 620 670 0 1 {name=l125 lab=fp2}
+C {lab_pin.sym} 580 700 0 0 {name=l126 lab=ph2}
+C {lab_pin.sym} 620 730 0 1 {name=l127 lab=dp2}
+C {lab_pin.sym} 620 700 0 1 {name=l128 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MDPD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 770 0 1 {name=l121 lab=dp2}
-C {lab_pin.sym} 580 800 0 0 {name=l122 lab=q2}
-C {lab_pin.sym} 620 830 0 1 {name=l123 lab=vss}
-C {lab_pin.sym} 620 800 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 620 770 0 1 {name=l129 lab=dp2}
+C {lab_pin.sym} 580 800 0 0 {name=l130 lab=q2}
+C {lab_pin.sym} 620 830 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 620 800 0 1 {name=l132 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 500 0 0 {name=MDNU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 870 530 0 1 {name=l125 lab=un2}
-C {lab_pin.sym} 830 500 0 0 {name=l126 lab=qb2}
-C {lab_pin.sym} 870 470 0 1 {name=l127 lab=vdd}
-C {lab_pin.sym} 870 500 0 1 {name=l128 lab=vdd}
+C {lab_pin.sym} 870 530 0 1 {name=l133 lab=un2}
+C {lab_pin.sym} 830 500 0 0 {name=l134 lab=qb2}
+C {lab_pin.sym} 870 470 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 870 500 0 1 {name=l136 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 600 0 0 {name=MENU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 870 630 0 1 {name=l129 lab=fn2}
-C {lab_pin.sym} 830 600 0 0 {name=l130 lab=phb2}
-C {lab_pin.sym} 870 570 0 1 {name=l131 lab=un2}
-C {lab_pin.sym} 870 600 0 1 {name=l132 lab=vdd}
+C {lab_pin.sym} 870 630 0 1 {name=l137 lab=fn2}
+C {lab_pin.sym} 830 600 0 0 {name=l138 lab=phb2}
+C {lab_pin.sym} 870 570 0 1 {name=l139 lab=un2}
+C {lab_pin.sym} 870 600 0 1 {name=l140 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 700 0 0 {name=MEND2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 870 670 0 1 {name=l133 lab=fn2}
-C {lab_pin.sym} 830 700 0 0 {name=l134 lab=ph2}
-C {lab_pin.sym} 870 730 0 1 {name=l135 lab=dn2}
-C {lab_pin.sym} 870 700 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 870 670 0 1 {name=l141 lab=fn2}
+C {lab_pin.sym} 830 700 0 0 {name=l142 lab=ph2}
+C {lab_pin.sym} 870 730 0 1 {name=l143 lab=dn2}
+C {lab_pin.sym} 870 700 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 800 0 0 {name=MDND2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 870 770 0 1 {name=l137 lab=dn2}
-C {lab_pin.sym} 830 800 0 0 {name=l138 lab=qb2}
-C {lab_pin.sym} 870 830 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 870 800 0 1 {name=l140 lab=vss}
+C {lab_pin.sym} 870 770 0 1 {name=l145 lab=dn2}
+C {lab_pin.sym} 830 800 0 0 {name=l146 lab=qb2}
+C {lab_pin.sym} 870 830 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 870 800 0 1 {name=l148 lab=vss}
 T {path 3} 1200 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MSP3 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -230 0 1 {name=l141 lab=ifp}
-C {lab_pin.sym} 1180 -200 0 0 {name=l142 lab=p3}
-C {lab_pin.sym} 1220 -170 0 1 {name=l143 lab=c2p3}
-C {lab_pin.sym} 1220 -200 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 1220 -230 0 1 {name=l149 lab=ifp}
+C {lab_pin.sym} 1180 -200 0 0 {name=l150 lab=p3}
+C {lab_pin.sym} 1220 -170 0 1 {name=l151 lab=c2p3}
+C {lab_pin.sym} 1220 -200 0 1 {name=l152 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -80 0 0 {name=MSN3 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -110 0 1 {name=l145 lab=ifn}
-C {lab_pin.sym} 1180 -80 0 0 {name=l146 lab=p3}
-C {lab_pin.sym} 1220 -50 0 1 {name=l147 lab=c2n3}
-C {lab_pin.sym} 1220 -80 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1450 -200 0 0 {name=CA3 model=cap_cmim w=47.2e-6 l=47.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1450 -230 0 1 {name=l149 lab=c2p3}
-C {lab_pin.sym} 1450 -170 0 1 {name=l150 lab=c2n3}
-C {sg13g2_pr/cap_cmim.sym} 1450 -80 0 0 {name=CB3 model=cap_cmim w=47.2e-6 l=47.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1450 -110 0 1 {name=l151 lab=c2n3}
-C {lab_pin.sym} 1450 -50 0 1 {name=l152 lab=c2p3}
+C {lab_pin.sym} 1220 -110 0 1 {name=l153 lab=ifn}
+C {lab_pin.sym} 1180 -80 0 0 {name=l154 lab=p3}
+C {lab_pin.sym} 1220 -50 0 1 {name=l155 lab=c2n3}
+C {lab_pin.sym} 1220 -80 0 1 {name=l156 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1450 -200 0 0 {name=CA3 model=cap_cmim w=46.3e-6 l=46.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1450 -230 0 1 {name=l157 lab=c2p3}
+C {lab_pin.sym} 1450 -170 0 1 {name=l158 lab=c2n3}
+C {sg13g2_pr/cap_cmim.sym} 1450 -80 0 0 {name=CB3 model=cap_cmim w=46.3e-6 l=46.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1450 -110 0 1 {name=l159 lab=c2n3}
+C {lab_pin.sym} 1450 -50 0 1 {name=l160 lab=c2p3}
+C {sg13g2_pr/cap_cmim.sym} 1600 -200 0 0 {name=CGP3 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -230 0 1 {name=l161 lab=c2p3}
+C {lab_pin.sym} 1600 -170 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 -80 0 0 {name=CGN3 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 -110 0 1 {name=l163 lab=c2n3}
+C {lab_pin.sym} 1600 -50 0 1 {name=l164 lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 80 0 0 {name=RFP3 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 50 0 1 {name=l153 lab=ifp}
-C {lab_pin.sym} 1200 110 0 1 {name=l154 lab=fp3}
+C {lab_pin.sym} 1200 50 0 1 {name=l165 lab=ifp}
+C {lab_pin.sym} 1200 110 0 1 {name=l166 lab=fp3}
 C {sg13g2_pr/rppd.sym} 1450 80 0 0 {name=RFN3 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1450 50 0 1 {name=l155 lab=ifn}
-C {lab_pin.sym} 1450 110 0 1 {name=l156 lab=fn3}
+C {lab_pin.sym} 1450 50 0 1 {name=l167 lab=ifn}
+C {lab_pin.sym} 1450 110 0 1 {name=l168 lab=fn3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MIP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l157 lab=phb3}
-C {lab_pin.sym} 1180 240 0 0 {name=l158 lab=ph3}
-C {lab_pin.sym} 1220 210 0 1 {name=l159 lab=vdd}
-C {lab_pin.sym} 1220 240 0 1 {name=l160 lab=vdd}
+C {lab_pin.sym} 1220 270 0 1 {name=l169 lab=phb3}
+C {lab_pin.sym} 1180 240 0 0 {name=l170 lab=ph3}
+C {lab_pin.sym} 1220 210 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 1220 240 0 1 {name=l172 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 340 0 0 {name=MIN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 310 0 1 {name=l161 lab=phb3}
-C {lab_pin.sym} 1180 340 0 0 {name=l162 lab=ph3}
-C {lab_pin.sym} 1220 370 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 1220 340 0 1 {name=l164 lab=vss}
+C {lab_pin.sym} 1220 310 0 1 {name=l173 lab=phb3}
+C {lab_pin.sym} 1180 340 0 0 {name=l174 lab=ph3}
+C {lab_pin.sym} 1220 370 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 1220 340 0 1 {name=l176 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MDPU3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 530 0 1 {name=l165 lab=up3}
-C {lab_pin.sym} 1180 500 0 0 {name=l166 lab=q3}
-C {lab_pin.sym} 1220 470 0 1 {name=l167 lab=vdd}
-C {lab_pin.sym} 1220 500 0 1 {name=l168 lab=vdd}
+C {lab_pin.sym} 1220 530 0 1 {name=l177 lab=up3}
+C {lab_pin.sym} 1180 500 0 0 {name=l178 lab=q3}
+C {lab_pin.sym} 1220 470 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 1220 500 0 1 {name=l180 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MEPU3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 630 0 1 {name=l169 lab=fp3}
-C {lab_pin.sym} 1180 600 0 0 {name=l170 lab=phb3}
-C {lab_pin.sym} 1220 570 0 1 {name=l171 lab=up3}
-C {lab_pin.sym} 1220 600 0 1 {name=l172 lab=vdd}
+C {lab_pin.sym} 1220 630 0 1 {name=l181 lab=fp3}
+C {lab_pin.sym} 1180 600 0 0 {name=l182 lab=phb3}
+C {lab_pin.sym} 1220 570 0 1 {name=l183 lab=up3}
+C {lab_pin.sym} 1220 600 0 1 {name=l184 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MEPD3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 670 0 1 {name=l173 lab=fp3}
-C {lab_pin.sym} 1180 700 0 0 {name=l174 lab=ph3}
-C {lab_pin.sym} 1220 730 0 1 {name=l175 lab=dp3}
-C {lab_pin.sym} 1220 700 0 1 {name=l176 lab=vss}
+C {lab_pin.sym} 1220 670 0 1 {name=l185 lab=fp3}
+C {lab_pin.sym} 1180 700 0 0 {name=l186 lab=ph3}
+C {lab_pin.sym} 1220 730 0 1 {name=l187 lab=dp3}
+C {lab_pin.sym} 1220 700 0 1 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MDPD3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l177 lab=dp3}
-C {lab_pin.sym} 1180 800 0 0 {name=l178 lab=q3}
-C {lab_pin.sym} 1220 830 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 1220 800 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 1220 770 0 1 {name=l189 lab=dp3}
+C {lab_pin.sym} 1180 800 0 0 {name=l190 lab=q3}
+C {lab_pin.sym} 1220 830 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 1220 800 0 1 {name=l192 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 500 0 0 {name=MDNU3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1470 530 0 1 {name=l181 lab=un3}
-C {lab_pin.sym} 1430 500 0 0 {name=l182 lab=qb3}
-C {lab_pin.sym} 1470 470 0 1 {name=l183 lab=vdd}
-C {lab_pin.sym} 1470 500 0 1 {name=l184 lab=vdd}
+C {lab_pin.sym} 1470 530 0 1 {name=l193 lab=un3}
+C {lab_pin.sym} 1430 500 0 0 {name=l194 lab=qb3}
+C {lab_pin.sym} 1470 470 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 1470 500 0 1 {name=l196 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 600 0 0 {name=MENU3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1470 630 0 1 {name=l185 lab=fn3}
-C {lab_pin.sym} 1430 600 0 0 {name=l186 lab=phb3}
-C {lab_pin.sym} 1470 570 0 1 {name=l187 lab=un3}
-C {lab_pin.sym} 1470 600 0 1 {name=l188 lab=vdd}
+C {lab_pin.sym} 1470 630 0 1 {name=l197 lab=fn3}
+C {lab_pin.sym} 1430 600 0 0 {name=l198 lab=phb3}
+C {lab_pin.sym} 1470 570 0 1 {name=l199 lab=un3}
+C {lab_pin.sym} 1470 600 0 1 {name=l200 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 700 0 0 {name=MEND3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1470 670 0 1 {name=l189 lab=fn3}
-C {lab_pin.sym} 1430 700 0 0 {name=l190 lab=ph3}
-C {lab_pin.sym} 1470 730 0 1 {name=l191 lab=dn3}
-C {lab_pin.sym} 1470 700 0 1 {name=l192 lab=vss}
+C {lab_pin.sym} 1470 670 0 1 {name=l201 lab=fn3}
+C {lab_pin.sym} 1430 700 0 0 {name=l202 lab=ph3}
+C {lab_pin.sym} 1470 730 0 1 {name=l203 lab=dn3}
+C {lab_pin.sym} 1470 700 0 1 {name=l204 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 800 0 0 {name=MDND3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1470 770 0 1 {name=l193 lab=dn3}
-C {lab_pin.sym} 1430 800 0 0 {name=l194 lab=qb3}
-C {lab_pin.sym} 1470 830 0 1 {name=l195 lab=vss}
-C {lab_pin.sym} 1470 800 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 1470 770 0 1 {name=l205 lab=dn3}
+C {lab_pin.sym} 1430 800 0 0 {name=l206 lab=qb3}
+C {lab_pin.sym} 1470 830 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 1470 800 0 1 {name=l208 lab=vss}
 T {path 4} 1800 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MSP4 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -230 0 1 {name=l197 lab=ifp}
-C {lab_pin.sym} 1780 -200 0 0 {name=l198 lab=p4}
-C {lab_pin.sym} 1820 -170 0 1 {name=l199 lab=c2p4}
-C {lab_pin.sym} 1820 -200 0 1 {name=l200 lab=vss}
+C {lab_pin.sym} 1820 -230 0 1 {name=l209 lab=ifp}
+C {lab_pin.sym} 1780 -200 0 0 {name=l210 lab=p4}
+C {lab_pin.sym} 1820 -170 0 1 {name=l211 lab=c2p4}
+C {lab_pin.sym} 1820 -200 0 1 {name=l212 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -80 0 0 {name=MSN4 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 -110 0 1 {name=l201 lab=ifn}
-C {lab_pin.sym} 1780 -80 0 0 {name=l202 lab=p4}
-C {lab_pin.sym} 1820 -50 0 1 {name=l203 lab=c2n4}
-C {lab_pin.sym} 1820 -80 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2050 -200 0 0 {name=CA4 model=cap_cmim w=47.2e-6 l=47.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2050 -230 0 1 {name=l205 lab=c2p4}
-C {lab_pin.sym} 2050 -170 0 1 {name=l206 lab=c2n4}
-C {sg13g2_pr/cap_cmim.sym} 2050 -80 0 0 {name=CB4 model=cap_cmim w=47.2e-6 l=47.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2050 -110 0 1 {name=l207 lab=c2n4}
-C {lab_pin.sym} 2050 -50 0 1 {name=l208 lab=c2p4}
+C {lab_pin.sym} 1820 -110 0 1 {name=l213 lab=ifn}
+C {lab_pin.sym} 1780 -80 0 0 {name=l214 lab=p4}
+C {lab_pin.sym} 1820 -50 0 1 {name=l215 lab=c2n4}
+C {lab_pin.sym} 1820 -80 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2050 -200 0 0 {name=CA4 model=cap_cmim w=46.3e-6 l=46.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2050 -230 0 1 {name=l217 lab=c2p4}
+C {lab_pin.sym} 2050 -170 0 1 {name=l218 lab=c2n4}
+C {sg13g2_pr/cap_cmim.sym} 2050 -80 0 0 {name=CB4 model=cap_cmim w=46.3e-6 l=46.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2050 -110 0 1 {name=l219 lab=c2n4}
+C {lab_pin.sym} 2050 -50 0 1 {name=l220 lab=c2p4}
+C {sg13g2_pr/cap_cmim.sym} 2200 -200 0 0 {name=CGP4 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -230 0 1 {name=l221 lab=c2p4}
+C {lab_pin.sym} 2200 -170 0 1 {name=l222 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2200 -80 0 0 {name=CGN4 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -110 0 1 {name=l223 lab=c2n4}
+C {lab_pin.sym} 2200 -50 0 1 {name=l224 lab=vss}
 C {sg13g2_pr/rppd.sym} 1800 80 0 0 {name=RFP4 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1800 50 0 1 {name=l209 lab=ifp}
-C {lab_pin.sym} 1800 110 0 1 {name=l210 lab=fp4}
+C {lab_pin.sym} 1800 50 0 1 {name=l225 lab=ifp}
+C {lab_pin.sym} 1800 110 0 1 {name=l226 lab=fp4}
 C {sg13g2_pr/rppd.sym} 2050 80 0 0 {name=RFN4 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2050 50 0 1 {name=l211 lab=ifn}
-C {lab_pin.sym} 2050 110 0 1 {name=l212 lab=fn4}
+C {lab_pin.sym} 2050 50 0 1 {name=l227 lab=ifn}
+C {lab_pin.sym} 2050 110 0 1 {name=l228 lab=fn4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 240 0 0 {name=MIP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l213 lab=phb4}
-C {lab_pin.sym} 1780 240 0 0 {name=l214 lab=ph4}
-C {lab_pin.sym} 1820 210 0 1 {name=l215 lab=vdd}
-C {lab_pin.sym} 1820 240 0 1 {name=l216 lab=vdd}
+C {lab_pin.sym} 1820 270 0 1 {name=l229 lab=phb4}
+C {lab_pin.sym} 1780 240 0 0 {name=l230 lab=ph4}
+C {lab_pin.sym} 1820 210 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} 1820 240 0 1 {name=l232 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 340 0 0 {name=MIN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 310 0 1 {name=l217 lab=phb4}
-C {lab_pin.sym} 1780 340 0 0 {name=l218 lab=ph4}
-C {lab_pin.sym} 1820 370 0 1 {name=l219 lab=vss}
-C {lab_pin.sym} 1820 340 0 1 {name=l220 lab=vss}
+C {lab_pin.sym} 1820 310 0 1 {name=l233 lab=phb4}
+C {lab_pin.sym} 1780 340 0 0 {name=l234 lab=ph4}
+C {lab_pin.sym} 1820 370 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 1820 340 0 1 {name=l236 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MDPU4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 530 0 1 {name=l221 lab=up4}
-C {lab_pin.sym} 1780 500 0 0 {name=l222 lab=q4}
-C {lab_pin.sym} 1820 470 0 1 {name=l223 lab=vdd}
-C {lab_pin.sym} 1820 500 0 1 {name=l224 lab=vdd}
+C {lab_pin.sym} 1820 530 0 1 {name=l237 lab=up4}
+C {lab_pin.sym} 1780 500 0 0 {name=l238 lab=q4}
+C {lab_pin.sym} 1820 470 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} 1820 500 0 1 {name=l240 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MEPU4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 630 0 1 {name=l225 lab=fp4}
-C {lab_pin.sym} 1780 600 0 0 {name=l226 lab=phb4}
-C {lab_pin.sym} 1820 570 0 1 {name=l227 lab=up4}
-C {lab_pin.sym} 1820 600 0 1 {name=l228 lab=vdd}
+C {lab_pin.sym} 1820 630 0 1 {name=l241 lab=fp4}
+C {lab_pin.sym} 1780 600 0 0 {name=l242 lab=phb4}
+C {lab_pin.sym} 1820 570 0 1 {name=l243 lab=up4}
+C {lab_pin.sym} 1820 600 0 1 {name=l244 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=MEPD4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 670 0 1 {name=l229 lab=fp4}
-C {lab_pin.sym} 1780 700 0 0 {name=l230 lab=ph4}
-C {lab_pin.sym} 1820 730 0 1 {name=l231 lab=dp4}
-C {lab_pin.sym} 1820 700 0 1 {name=l232 lab=vss}
+C {lab_pin.sym} 1820 670 0 1 {name=l245 lab=fp4}
+C {lab_pin.sym} 1780 700 0 0 {name=l246 lab=ph4}
+C {lab_pin.sym} 1820 730 0 1 {name=l247 lab=dp4}
+C {lab_pin.sym} 1820 700 0 1 {name=l248 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MDPD4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 1 {name=l233 lab=dp4}
-C {lab_pin.sym} 1780 800 0 0 {name=l234 lab=q4}
-C {lab_pin.sym} 1820 830 0 1 {name=l235 lab=vss}
-C {lab_pin.sym} 1820 800 0 1 {name=l236 lab=vss}
+C {lab_pin.sym} 1820 770 0 1 {name=l249 lab=dp4}
+C {lab_pin.sym} 1780 800 0 0 {name=l250 lab=q4}
+C {lab_pin.sym} 1820 830 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 1820 800 0 1 {name=l252 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2050 500 0 0 {name=MDNU4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2070 530 0 1 {name=l237 lab=un4}
-C {lab_pin.sym} 2030 500 0 0 {name=l238 lab=qb4}
-C {lab_pin.sym} 2070 470 0 1 {name=l239 lab=vdd}
-C {lab_pin.sym} 2070 500 0 1 {name=l240 lab=vdd}
+C {lab_pin.sym} 2070 530 0 1 {name=l253 lab=un4}
+C {lab_pin.sym} 2030 500 0 0 {name=l254 lab=qb4}
+C {lab_pin.sym} 2070 470 0 1 {name=l255 lab=vdd}
+C {lab_pin.sym} 2070 500 0 1 {name=l256 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2050 600 0 0 {name=MENU4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2070 630 0 1 {name=l241 lab=fn4}
-C {lab_pin.sym} 2030 600 0 0 {name=l242 lab=phb4}
-C {lab_pin.sym} 2070 570 0 1 {name=l243 lab=un4}
-C {lab_pin.sym} 2070 600 0 1 {name=l244 lab=vdd}
+C {lab_pin.sym} 2070 630 0 1 {name=l257 lab=fn4}
+C {lab_pin.sym} 2030 600 0 0 {name=l258 lab=phb4}
+C {lab_pin.sym} 2070 570 0 1 {name=l259 lab=un4}
+C {lab_pin.sym} 2070 600 0 1 {name=l260 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2050 700 0 0 {name=MEND4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2070 670 0 1 {name=l245 lab=fn4}
-C {lab_pin.sym} 2030 700 0 0 {name=l246 lab=ph4}
-C {lab_pin.sym} 2070 730 0 1 {name=l247 lab=dn4}
-C {lab_pin.sym} 2070 700 0 1 {name=l248 lab=vss}
+C {lab_pin.sym} 2070 670 0 1 {name=l261 lab=fn4}
+C {lab_pin.sym} 2030 700 0 0 {name=l262 lab=ph4}
+C {lab_pin.sym} 2070 730 0 1 {name=l263 lab=dn4}
+C {lab_pin.sym} 2070 700 0 1 {name=l264 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2050 800 0 0 {name=MDND4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2070 770 0 1 {name=l249 lab=dn4}
-C {lab_pin.sym} 2030 800 0 0 {name=l250 lab=qb4}
-C {lab_pin.sym} 2070 830 0 1 {name=l251 lab=vss}
-C {lab_pin.sym} 2070 800 0 1 {name=l252 lab=vss}
+C {lab_pin.sym} 2070 770 0 1 {name=l265 lab=dn4}
+C {lab_pin.sym} 2030 800 0 0 {name=l266 lab=qb4}
+C {lab_pin.sym} 2070 830 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 2070 800 0 1 {name=l268 lab=vss}

@@ -34,9 +34,9 @@ RESULTS_TABLE
 
 | Cell | View | Contents |
 |---|---|---|
-| npf_input | xschem/npf_input.sch | Rin pair; four paths of two NMOS switches (16/0.4 um), two Kelvin sense switches (4/0.4 um) to the OTA and a floating 13 pF C1; per path an Rf1 pair from IF1 to tri-state drivers enabled on ph_i |
+| npf_input | xschem/npf_input.sch | Rin pair; four paths of two NMOS switches (16/0.4 um), two Kelvin sense switches (4/0.4 um) to the OTA and a 13 pF C1 (floating pair plus 1 pF a plate to ground); per path an Rf1 pair from IF1 to tri-state drivers enabled on ph_i |
 | ota | xschem/ota.sch | cascoded class-AB inverter pair with AC-coupled gates, replica bias from ibias, CMFB through a resistive sense pair that also sets Ro |
-| npf_second | xschem/npf_second.sch | four paths of two NMOS switches (8/0.4 um) and a floating 6.7 pF C2; Rf2 pairs and drivers as in npf_input |
+| npf_second | xschem/npf_second.sch | four paths of two NMOS switches (8/0.4 um) and a 6.7 pF C2 (floating pair plus 0.5 pF a plate to ground); Rf2 pairs and drivers as in npf_input |
 | comparator | xschem/comparator.sch | StrongARM with long-channel NMOS inputs and a NAND SR latch |
 | clkgen | xschem/clkgen.sch | clock buffer, two-flop Johnson divider, NOR phase gates, switch and logic phase drivers |
 | ifdsm | spice/ifdsm.spice | top level: the blocks, supply decoupling and wire loads |

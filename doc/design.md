@@ -51,6 +51,15 @@ Rin charges the IF node during the non-overlap too, and that charge passes to th
 only while it is enabled. Rf is therefore Rin (or Ro) times 0.962, the typical enabled share of a window, less the
 driver's typical stack resistance (439 Ohm for DAC1 and 895 Ohm for DAC2 at tt, 100 mV across).
 
+## Path capacitors
+
+Each path capacitor is a floating pair of cap_cmim halves in anti-parallel, so that both plates see the same
+bottom-plate parasitic, plus a capacitor from each plate to ground (1 pF on C1, 0.5 pF on C2). The grounded
+capacitors hold the pair's common mode when its switches open. Without them a plate has only about 25 fF of
+junction to ground, and the switches' channel charge pulls both plates about 0.8 V down, below ground, where the
+idle switches conduct and the comparator's NMOS pair has no overdrive. The floating halves are smaller by half the
+grounded capacitance, so the differential capacitance stays at 13 pF and 6.7 pF.
+
 ## Switches
 
 The resonator switches are NMOS only, because at ss_cold the PMOS half of a gate at mid-supply is off. At

@@ -62,3 +62,21 @@ capacitor plate to a separate sense node that feeds the OTA and carries no signa
 The whole modulator's operating point failed at tt once and at ss_cold once (gmin and source stepping, then the
 transient operating point, all failed). The idle tri-state drivers leave stack nodes with no DC path. A 1 GOhm
 shunt on every node (`rshunt`) in the modulator bench made it converge at all three corners.
+
+## Floating capacitors lost their common mode
+
+After the Kelvin switches, tt ran with the tone 3.9 dB above the ideal and no noise notch, and ss_cold stuck with
+one path active. A debug run at tt showed both plates of C1 dropping by about 0.78 V, to -0.17 V, each time their
+switches opened. A floating pair's plates have only the switch junctions (about 25 fF) to ground, so the switches'
+channel charge and gate overlap moved their common mode by most of a volt. Below ground the off switches conduct
+from the IF node into every idle path, and at ss_cold the C2 plates' common mode fell below what the comparator's
+NMOS pair needs. Each C1 plate now has 1 pF and each C2 plate 0.5 pF of cap_cmim to ground, and the floating
+capacitors are smaller by half of that, so the differential capacitance is unchanged.
+
+## Start from the operating point
+
+At ss_cold every decision stuck low from the first frames. The operating point treats the path capacitors as open
+and the switches of the path that is closed at t = 0 as closed, so that path's C1 and C2 started charged to the
+DAC's full level (0.5 V differential, against a working range near 50 mV). The OTA and the loop saturated and never
+recovered. The modulator bench now holds every path capacitor plate at VDD/2 while the operating point is solved
+(`.ic`), then releases them, so the transient starts with the capacitors discharged.
