@@ -28,7 +28,28 @@ The bitstream is `Dout[4k+i-1] = d_i[k]`.
 Every figure below names the run that made it. "Transistors" means the schematic netlists of every block in one
 ngspice transient, with estimated wire loads.
 
-RESULTS_TABLE
+All figures are from the schematics with estimated wire loads; nothing is drawn or extracted yet. The
+modulator rows come from `make sim` at each corner (`benches/sim.py`, the same deck and measurement as the
+modulator bench; runs sim_g of this design), the block rows from `signoff sim` on the comparator and cmfb benches.
+
+| Row of the specification | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Tone gain against the ideal signal transfer (-6 dBFS at 151 MHz) | within 1 dB at tt, 1.5 dB at every corner | +0.21 dB | +0.21 dB | +0.00 dB | transistors, whole modulator |
+| Paths whose decisions toggle | 4 | 4 | 4 | 4 | transistors, whole modulator |
+| Supply power, clock generator included | at most 3 mW at tt | 1.76 mW | 1.36 mW | 2.27 mW | transistors, whole modulator |
+| Comparator offset sigma, 30 fixed-seed samples | at most 8 mV | 2.77 mV | 2.52 mV | 3.22 mV | schematic mismatch |
+| CMFB phase margin, worse of one path on and all off | at least 55 deg | 77.0 deg | 74.5 deg | 81.5 deg | transistors |
+| Peak SNDR and image (model) | 54 dB, -55 dBc | not built | | | see signoff/pending |
+| Model against transistors | 1 dB | not built | | | see signoff/pending |
+
+The ideal signal transfer is -1.42 dB (`python3 -m model.ideal`, model), most of it the window's averaging of the
+IF over a quarter cycle. The ideal loop's SQNR at -3 dBFS is 72.2 dB. A whole-modulator corner takes 18 to 22
+minutes of one ngspice thread on this machine (1.52 us of transient). The spectrum below is the tt run's 600
+output samples (doc/spectrum_tt.png, transistors); the notch at the IF is visible even in so short a record.
+
+![Output spectrum at tt, 600 samples, transistors](doc/spectrum_tt.png)
+
+Block fixtures (`make fixtures CORNER=...`, schematic) are recorded in doc/fixtures/.
 
 ## Blocks
 
