@@ -66,3 +66,36 @@ The resonator switches are NMOS only, because at ss_cold the PMOS half of a gate
 L = 0.4 um their threshold is lower than at minimum length, which gives the most conductance for the gate area
 at 0.54 V of drive. The IF1 switches (16/0.4 um) measure 715 Ohm and the IF2 switches (8/0.4 um) 1432 Ohm at
 ss_cold, 18% of the resistor on their node (switch_ron fixture at ss_cold, schematic).
+
+## OTA
+
+The OTA is a cascoded class-AB inverter pair per side. The input reaches the NMOS and PMOS gates through
+cap_cmim coupling capacitors (1 and 1.5 pF), and each gate is biased through 240 kOhm of rhigh: the NMOS gates from
+a cascoded replica of one input finger fed by ibias, the PMOS gates from the CMFB. A 10.8 kOhm rppd pair between
+the outputs senses the common mode and, with the cascoded devices' own resistance, sets Ro. The cascodes keep the
+Miller capacitance at the input near twice Cgd whatever the load. It inverts, so the top level crosses its outputs
+over to IF2. The fixture gives gm = 4.06 mS, Ro = 7.9 kOhm and A1 = 32 a side, 79 fF at the input with the output
+held by a path, 33 fF at the output and 0.53 mW at tt (ota fixture, schematic).
+
+## Comparator
+
+Each comparator is a StrongARM latch with a 13/0.6 um NMOS input pair, followed by two inverters a side and a NAND
+SR latch. The inverters keep the latch's held state off the StrongARM's output nodes, where it gave about 1 mV of
+hysteresis. A 1 mV input decides in 0.53 ns at tt and 0.92 ns at ss_cold (comparator_timing fixture, schematic).
+
+## Clock generator
+
+Two C2MOS master-slave flops form the Johnson divider. NOR gates decode the four states and close every window
+through the same pin, with the inputs of the ph2 and ph4 gates swapped. Each window opens only after the previous
+phase's closing edge has passed an RC and an inverter into the same NAND pin of every phase, so the non-overlap is
+equal for all four windows. With the real switch loads the fixture gives 70 ps of non-overlap, 43 ps edges, an
+alternating window-center component below 0.001 ps and 0.71 mW at tt (clkgen fixture, schematic). The drivers
+were sized for switches twice the present width, so they have margin to give back.
+
+## Node capacitance
+
+The node fixture gives 123 fF a side on IF1, 124 fF on the OTA's sense node and 129 fF on IF2 at tt (schematic,
+every path open). On IF2 this is Cnode*Rside/tau = 0.62, three times the plan's budget, because the four Rf2 ends,
+the four switch drains and the OTA's cascoded output all sit there. The whole modulator still meets its tone gain
+at every corner, but its effect on the quantization noise waits for the model, and the node stands in the pending
+list.
