@@ -49,7 +49,9 @@ output samples (doc/spectrum_tt.png, transistors); the notch at the IF is visibl
 
 ![Output spectrum at tt, 600 samples, transistors](doc/spectrum_tt.png)
 
-Block fixtures (`make fixtures CORNER=...`, schematic) are recorded in doc/fixtures/.
+Block fixtures (`make fixtures CORNER=...`, schematic) are recorded in doc/fixtures/. A `.ci/run` on a clean
+clone of this design printed the same modulator, comparator and cmfb figures and ended in SIGNOFF OPEN, with every
+open row in signoff/pending.
 
 ## Blocks
 

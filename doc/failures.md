@@ -80,3 +80,38 @@ and the switches of the path that is closed at t = 0 as closed, so that path's C
 DAC's full level (0.5 V differential, against a working range near 50 mV). The OTA and the loop saturated and never
 recovered. The modulator bench now holds every path capacitor plate at VDD/2 while the operating point is solved
 (`.ic`), then releases them, so the transient starts with the capacitors discharged.
+
+## Comparator
+
+- A NAND SR latch placed directly on the StrongARM outputs gave about 1 mV of hysteresis, because its gate charge
+  depends on the held state. Two inverters a side now buffer the latch from those nodes.
+- A NOR SR latch behind single inverters was too slow at ss_cold (series PMOS), and q had not settled after 2 ns.
+  The NAND latch with a skewed second inverter decides 1 mV in 0.92 ns.
+- The first sizing gave 3.8 mV of offset sigma. A larger latch NMOS and smaller reset PMOS brought it to 2.8 mV.
+- At ss_cold the decision first took 2.5 ns, because the input pair's channel charge pushed the internal nodes up
+  at the clock edge and the latch regenerated near threshold. A wider pair at similar area, a strong tail and
+  L = 0.25 um in the latch fixed it.
+- A high-threshold first inverter saved 40 to 60 ps but let the losing side trip at ff_hot (a 0.27 V glitch on
+  qb). It was kept balanced.
+
+## Clock generator
+
+- The p edges rose in 76 ps instead of 32 ps with single-finger wide devices. Every device is now in fingers of
+  about 4 um.
+- Non-overlap set by tap delays alternated 81/120 ps with unequal tap loads, and ran 37 to 118 ps over corners as
+  the difference of two long chains. Each window now opens after the previous phase's closing edge.
+- A poly RC straight into the NAND made its delay vary fourfold over corners. An inverter after the RC fixed it.
+- The closing taps of the Q and Qb sides differed by one stage, which put p2 and p4 18 ps off the quarter-frame
+  grid. A 0.7 um slave NMOS brought it within 5 ps.
+
+## OTA second cut
+
+- The cascode bias ran out of room at ss_cold: the bias sources left saturation and the input devices were left
+  with 0.13 V, giving 3% compression. Low-Vdsat long-channel mirrors and rppd drop resistors fixed it.
+- The output common mode was off by up to 26 mV, from a 20% error in the CMFB tail and too little error gain. A
+  wider, longer pair and cross-coupled loads brought it under 7 mV.
+- With an ideal 10 uA source, the ibias pin rose to about 7.5 V during the supply ramp and start-up hung for up to
+  2.6 us. The cmfb bench now feeds ibias from a source that stops at the supply, and the bias has no self-starting
+  loop; start-up takes 0.23 to 0.65 us.
+- The operating point of the cmfb bench's several instances failed at ss_cold. A 1 TOhm shunt on every node
+  (`rshunt`) fixed it.
