@@ -1,7 +1,7 @@
 # IF bandpass delta-sigma modulator
 
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := npf_input ota npf_second comparator clkgen
+CELLS := npf_input ota npf_second comparator clkgen sequencer
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: netlists
@@ -14,6 +14,20 @@ build/netlist/%.spice: xschem/%.sch
 		-o $(abspath $(@D)) $*.sch
 	@test -s $@
 
+# drawn cells, Magic Tcl run in build/layout
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := npf_input ota
+
+.PHONY: layout
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null
+	@test -s $@
+	$(PYTHON_EXE) layout/gds_markers.py $@
+
 # whole modulator at typical, with a spectrum plot
 .PHONY: sim
 sim: netlists
@@ -23,10 +37,12 @@ sim: netlists
 pytest:
 	python3 -m pytest -q tests
 
-# what CI runs
+# what CI runs: every configuration in signoff/, all of them even when one fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 .PHONY: test
-test: netlists pytest
-	signoff run signoff/ifdsm.toml
+test: netlists layout pytest
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 .PHONY: clean
 clean:

@@ -5,17 +5,17 @@ Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
 
 * path 1 closed, DAC 1 driving complementary levels
-Xon inp1 inn1 outp1 outn1 cmo1 cmi1 ibias1 vdd 0 ota
+Xon inp1 inn1 outp1 outn1 cmo1 cmi1 ibias1 0 vdd vdd 0 ota
 Xsecon outn1 outp1 a1p1 a1n1 a1p2 a1n2 a1p3 a1n3 a1p4 a1n4 vdd 0 0 0 vdd 0 0 0
-+ vdd 0 0 0 0 0 0 0 vdd 0 npf_second
++ vdd 0 0 0 0 0 0 0 0 vdd vdd 0 npf_second
 Ib1 vdd ibias1 10u
 Rp1 inp1 mid 2k
 Rn1 inn1 mid 2k
 
 * every path open
-Xoff inp2 inn2 outp2 outn2 cmo2 cmi2 ibias2 vdd 0 ota
+Xoff inp2 inn2 outp2 outn2 cmo2 cmi2 ibias2 0 vdd vdd 0 ota
 Xsecoff outn2 outp2 a2p1 a2n1 a2p2 a2n2 a2p3 a2n3 a2p4 a2n4 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 vdd 0 npf_second
++ 0 0 0 0 0 0 0 0 0 vdd vdd 0 npf_second
 Ib2 vdd ibias2 10u
 Rp2 inp2 mid 2k
 Rn2 inn2 mid 2k
@@ -31,9 +31,9 @@ Vinj inj 0 dc 0 ac 1
 
 * closed loop for the transient, path 1 closed, supply ramped from zero
 Vdt vdt 0 pwl(0 0 {tramp} {vdd})
-Xtr inp3 inn3 outp3 outn3 cm3 cm3 ibias3 vdt 0 ota
+Xtr inp3 inn3 outp3 outn3 cm3 cm3 ibias3 0 vdt vdt 0 ota
 Xsectr outn3 outp3 a3p1 a3n1 a3p2 a3n2 a3p3 a3n3 a3p4 a3n4 vdt 0 0 0 vdt 0 0 0
-+ vdt 0 0 0 0 0 0 0 vdt 0 npf_second
++ vdt 0 0 0 0 0 0 0 0 vdt vdt 0 npf_second
 * Bias current with the compliance of a PMOS mirror; an ideal source would lift the pin far above the ramping supply.
 Bib3 vdt ibias3 i=10u*(1-exp(-max(v(vdt)-v(ibias3),0)/0.05))
 Rp3 inp3 mid3 2k

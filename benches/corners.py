@@ -1,32 +1,36 @@
 """Corner headers and cell netlists for runs by hand, as the sign-off writes them."""
 
 import os
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 STDCELLS = MODELS.parents[2] / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-CELLS = ["npf_input", "ota", "npf_second", "comparator", "clkgen"]
-CORNERS = {
-    "tt": ("tt", "typ", "typ", 27, 1.2),
-    "ss_cold": ("ss", "wcs", "wcs", -40, 1.08),
-    "ff_hot": ("ff", "bcs", "bcs", 85, 1.32),
-}
+CELLS = ["npf_input", "ota", "npf_second", "comparator", "clkgen", "sequencer"]
+
+
+def _corners():
+    limits = tomllib.loads((ROOT / "signoff/ifdsm.limits.toml").read_text())
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+CORNERS = _corners()
 
 
 def vdd(corner):
-    return CORNERS[corner][4]
+    return CORNERS[corner]["vdd"]
 
 
 def header(corner):
-    process, res, cap, temp, supply = CORNERS[corner]
+    entry = CORNERS[corner]
     return "\n".join([
         f"* {corner}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib res_{res}",
-        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
-        f".temp {temp}",
-        f".param vdd={supply}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{entry['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{entry.get('res', 'typ')}",
+        f".lib {MODELS}/cornerCAP.lib cap_{entry.get('cap', 'typ')}",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
     ]) + "\n"
 
 

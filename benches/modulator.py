@@ -19,7 +19,7 @@ from model.loop import CLOCK_HZ, Loop, PATHS  # noqa: E402
 from model.measure import MeasureError, interleave, read_waveforms, sample_decisions, tone_gain_db  # noqa: E402
 
 DBFS = -6.0
-SETTLE = 0.5e-6
+SETTLE = 0.6e-6
 
 
 def deck(header, netlist):
@@ -29,25 +29,26 @@ def deck(header, netlist):
     return "\n".join([title, *includes, *body]) + "\n"
 
 
-def measure(path, vdd):
+def measure(path, vdd, dbfs=DBFS, start=SETTLE, frames=RECORD_FRAMES):
     names = [f"v(d{i})" for i in range(1, 5)] + [f"v(ph{i})" for i in range(1, 5)] + ["i(vdd)"]
     wave = read_waveforms(path, names)
     t = wave["time"]
     tau = 1 / CLOCK_HZ
 
-    # path i's latch settles in ph(i+1); read it at the rise of ph(i+2)
+    # path i's latch can settle as late as 1.9 ns after ph(i+1) at ss_cold, so read it where its DAC does,
+    # at the rise of ph(i+3)
     samples = []
     for i in range(1, PATHS + 1):
-        clock = wave[f"v(ph{(i + 1) % PATHS + 1})"]
-        samples.append(sample_decisions(t, wave[f"v(d{i})"], clock, vdd / 2, 2 * tau))
-    stream = interleave(samples, SETTLE, PATHS * RECORD_FRAMES, tau)
+        clock = wave[f"v(ph{(i + 2) % PATHS + 1})"]
+        samples.append(sample_decisions(t, wave[f"v(d{i})"], clock, vdd / 2, 3 * tau))
+    stream = interleave(samples, start, PATHS * frames, tau)
 
-    gain = tone_gain_db(stream, TONE_HZ, CLOCK_HZ, 10 ** (DBFS / 20))
-    ideal = signal_transfer_db(Loop(vdd=vdd), DBFS)
+    gain = tone_gain_db(stream, TONE_HZ, CLOCK_HZ, 10 ** (dbfs / 20))
+    ideal = signal_transfer_db(Loop(vdd=vdd), dbfs)
     ones = stream.reshape(-1, PATHS).mean(axis=0) * 0.5 + 0.5
     active = int(np.sum((ones >= 0.05) & (ones <= 0.95)))
 
-    window = (t >= SETTLE) & (t <= SETTLE + RECORD_FRAMES * PATHS * tau)
+    window = (t >= start) & (t <= start + frames * PATHS * tau)
     current = -wave["i(vdd)"][window]
     power = vdd * np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0])
     return {"gain_error_db": gain - ideal, "tone_gain_db": gain, "ideal_gain_db": ideal,

@@ -1,30 +1,34 @@
-ifdsm whole modulator, -6 dBFS tone at IF + 1 MHz
+ifdsm whole modulator from power-up, -6 dBFS tone at IF + 1 MHz
 Xdut vinp vinn clk ibias d1 d2 d3 d4 ph1 ph2 ph3 ph4 vddi 0 ifdsm
 
-* supply through its bond wire and pad
-Vdd vdd 0 {vdd}
+* supply ramped from zero through its bond wire and pad
+Vdd vdd 0 pwl(0 0 20n {vdd})
 Rsup vdd vddi 0.5
-Ibias vddi ibias 10u
 
-* input, 151 MHz, -6 dBFS differential, 50 ohm each side
-Vinp sp 0 sin({vdd/2} {vdd/4} 151e6)
-Vinn sn 0 sin({vdd/2} {-vdd/4} 151e6)
+* bias from a PMOS mirror off the same supply
+* An ideal 10 uA source would lift the pin far above the ramping supply.
+Bbias vddi ibias i=10u*(1-exp(-max(v(vddi)-v(ibias),0)/0.05))
+
+* input, 151 MHz, -6 dBFS differential, 50 ohm each side, common mode following the supply
+Bsp sp 0 v=v(vdd)/2 + {vdd/4}*sin(2*pi*151e6*time)
+Bsn sn 0 v=v(vdd)/2 - {vdd/4}*sin(2*pi*151e6*time)
 Rsp sp vinp 50
 Rsn sn vinn 50
 
-* clock, 600 MHz, 50 ps edges, 50 ohm
-Vclk ck 0 pulse(0 {vdd} 0.2n 50p 50p 783.3p 1.66667n)
+* clock, 600 MHz, 50 ps edges, 50 ohm, starting after the supply
+Vclk ck 0 pulse(0 {vdd} 50n 50p 50p 783.3p 1.66667n)
 Rck ck clk 50
 
-* outputs: a standard-cell input and 20 fF of wire each
-XL1 nl1 d1 vddi 0 sg13g2_inv_1
-XL2 nl2 d2 vddi 0 sg13g2_inv_1
-XL3 nl3 d3 vddi 0 sg13g2_inv_1
-XL4 nl4 d4 vddi 0 sg13g2_inv_1
-XL5 nl5 ph1 vddi 0 sg13g2_inv_1
-XL6 nl6 ph2 vddi 0 sg13g2_inv_1
-XL7 nl7 ph3 vddi 0 sg13g2_inv_1
-XL8 nl8 ph4 vddi 0 sg13g2_inv_1
+* outputs: a standard-cell input and 20 fF of wire each, on their own supply
+Vload vload 0 pwl(0 0 20n {vdd})
+XL1 nl1 d1 vload 0 sg13g2_inv_1
+XL2 nl2 d2 vload 0 sg13g2_inv_1
+XL3 nl3 d3 vload 0 sg13g2_inv_1
+XL4 nl4 d4 vload 0 sg13g2_inv_1
+XL5 nl5 ph1 vload 0 sg13g2_inv_1
+XL6 nl6 ph2 vload 0 sg13g2_inv_1
+XL7 nl7 ph3 vload 0 sg13g2_inv_1
+XL8 nl8 ph4 vload 0 sg13g2_inv_1
 XW1 d1 0 cparasitic C=20f
 XW2 d2 0 cparasitic C=20f
 XW3 d3 0 cparasitic C=20f
@@ -34,24 +38,8 @@ XW6 ph2 0 cparasitic C=20f
 XW7 ph3 0 cparasitic C=20f
 XW8 ph4 0 cparasitic C=20f
 
-* The idle tri-state drivers leave stack nodes with no DC path, and the operating point fails at some corners
-* without a 1 GOhm shunt on every node, which is over 4000 times the largest resistor in the IP.
-.option rshunt=1e9
-
-* path capacitors discharged at the start
-* The operating point is solved with these plates held, then released. Left free, the operating point charges
-* the path that is closed at t = 0 to the DAC's full level, and the loop starts far outside its range.
-.ic v(xdut.xin.c1p1)={vdd/2} v(xdut.c2p1)={vdd/2}
-.ic v(xdut.xin.c1n1)={vdd/2} v(xdut.c2n1)={vdd/2}
-.ic v(xdut.xin.c1p2)={vdd/2} v(xdut.c2p2)={vdd/2}
-.ic v(xdut.xin.c1n2)={vdd/2} v(xdut.c2n2)={vdd/2}
-.ic v(xdut.xin.c1p3)={vdd/2} v(xdut.c2p3)={vdd/2}
-.ic v(xdut.xin.c1n3)={vdd/2} v(xdut.c2n3)={vdd/2}
-.ic v(xdut.xin.c1p4)={vdd/2} v(xdut.c2p4)={vdd/2}
-.ic v(xdut.xin.c1n4)={vdd/2} v(xdut.c2n4)={vdd/2}
-
 .save v(d1) v(d2) v(d3) v(d4) v(ph1) v(ph2) v(ph3) v(ph4) i(vdd)
-.tran 50p 1.52u
+.tran 50p 1.62u
 
 .control
 set wr_singlescale

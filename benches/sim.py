@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the modulator bench by hand at one corner and plot its spectrum."""
+"""Run the modulator deck by hand at one corner: the bench's case, long records, overload and a late clock."""
 
 import argparse
 import re
@@ -16,43 +16,78 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import corners  # noqa: E402
 import modulator  # noqa: E402
-
+from model.ideal import SETTLE_FRAMES, TONE_HZ  # noqa: E402
+from model.loop import CLOCK_HZ, Loop, spectrum_sndr_db, stream as ideal_stream  # noqa: E402
 
 PROGRESS = re.compile(r"Reference value :\s*([0-9.]+e[-+][0-9][0-9])")
-STOP = 1.52e-6
 
 
-def plot(stream, path):
+def plot(stream, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     power = np.abs(np.fft.rfft(stream * np.hanning(stream.size))) ** 2
     power /= power.max()
-    freq = np.fft.rfftfreq(stream.size, 1 / 600e6) / 1e6
+    freq = np.fft.rfftfreq(stream.size, 1 / CLOCK_HZ) / 1e6
     fig, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(freq, 10 * np.log10(power + 1e-20), lw=0.8)
+    axis.plot(freq, 10 * np.log10(power + 1e-20), lw=0.6)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("power (dB, tone = 0)")
-    axis.set_ylim(-90, 5)
+    axis.set_ylim(-110, 5)
+    axis.set_title(title, fontsize=9)
     axis.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(path, dpi=110)
+    fig.savefig(path, dpi=100)
+
+
+def edit(deck, old, new):
+    if old not in deck:
+        sys.exit(f"the modulator deck has no '{old}' to change")
+    return deck.replace(old, new)
+
+
+def stimulus(deck, args, vdd):
+    amplitude = vdd * 10 ** (args.dbfs / 20)
+    if args.burst_dbfs is not None:
+        burst = vdd * 10 ** (args.burst_dbfs / 20)
+        stop = args.burst_start + args.burst_length
+        amplitude = f"(time >= {args.burst_start:g} && time < {stop:g} ? {burst:g} : {amplitude:g})"
+    for side, sign in (("sp", "+"), ("sn", "-")):
+        old = f"B{side} {side} 0 v=v(vdd)/2 {sign} {{vdd/4}}*sin(2*pi*151e6*time)"
+        deck = edit(deck, old, f"B{side} {side} 0 v=v(vdd)/2 {sign} {amplitude}*sin(2*pi*151e6*time)")
+    deck = edit(deck, "pulse(0 {vdd} 50n ", f"pulse(0 {{vdd}} {args.clock_delay:g} ")
+    deck = edit(deck, ".tran 50p 1.62u", f".tran 50p {args.stop:g}")
+    if args.reltol:
+        deck = edit(deck, ".save ", f".options method=gear reltol={args.reltol:g}\n.save ")
+    return deck
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=corners.CORNERS)
+    parser.add_argument("--name", default=None, help="run name; default: the corner")
     parser.add_argument("--out", default="build/sim")
+    parser.add_argument("--dbfs", type=float, default=modulator.DBFS)
+    parser.add_argument("--start", type=float, default=modulator.SETTLE, help="record start (s)")
+    parser.add_argument("--frames", type=int, default=150, help="frames recorded")
+    parser.add_argument("--stop", type=float, default=1.62e-6)
+    parser.add_argument("--clock-delay", type=float, default=50e-9)
+    parser.add_argument("--reltol", type=float, default=None)
+    parser.add_argument("--burst-dbfs", type=float, default=None)
+    parser.add_argument("--burst-start", type=float, default=0.6e-6)
+    parser.add_argument("--burst-length", type=float, default=0.2e-6)
+    parser.add_argument("--png", default=None, help="spectrum plot; default: in the run folder")
     args = parser.parse_args()
 
-    workdir = ROOT / args.out / args.corner
+    name = args.name or args.corner
+    workdir = ROOT / args.out / name
     header, cells = corners.prepare(workdir, args.corner)
-    (workdir / "run.sp").write_text(modulator.deck(header, cells))
     vdd = corners.vdd(args.corner)
+    (workdir / "run.sp").write_text(stimulus(modulator.deck(header, cells), args, vdd))
 
     # ngspice reports its time point as 'Reference value'; show it every 5% of the run
-    print(f"simulating 1.5 us of the whole modulator at {args.corner}; this takes 10 to 30 minutes", flush=True)
+    print(f"simulating {args.stop * 1e6:.2f} us of the whole modulator at {args.corner} ({name})", flush=True)
     start = time.monotonic()
     shown = 0
     with open(workdir / "ngspice.log", "w") as log:
@@ -62,19 +97,25 @@ def main():
             log.write(chunk)
             points = PROGRESS.findall(chunk)
             if points:
-                percent = int(100 * float(points[-1]) / STOP)
+                percent = int(100 * float(points[-1]) / args.stop)
                 if percent >= shown + 5:
                     shown = percent - percent % 5
                     print(f"  {shown}% after {(time.monotonic() - start) / 60:.1f} min", flush=True)
     if process.wait():
         sys.exit(f"ngspice failed; see {workdir / 'ngspice.log'}")
-    figures = modulator.measure(workdir / "modulator.dat", vdd)
+
+    figures = modulator.measure(workdir / "modulator.dat", vdd, args.dbfs, args.start, args.frames)
     stream = figures.pop("stream")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"sim_minutes = {(time.monotonic() - start) / 60:.1f}")
-    plot(stream, workdir / "spectrum.png")
-    print(f"spectrum: {workdir / 'spectrum.png'}")
+    if args.frames >= 600:
+        figures["sndr_db"] = spectrum_sndr_db(stream, TONE_HZ)
+        ideal = ideal_stream(Loop(vdd=vdd), args.dbfs, TONE_HZ, SETTLE_FRAMES + args.frames)
+        figures["ideal_sndr_db"] = spectrum_sndr_db(ideal[4 * SETTLE_FRAMES:], TONE_HZ)
+    figures["sim_minutes"] = (time.monotonic() - start) / 60
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
+    png = Path(args.png) if args.png else workdir / "spectrum.png"
+    plot(stream, png, f"run {name}: {args.corner}, {args.dbfs:g} dBFS, {stream.size} samples (transistors)")
+    print(f"spectrum: {png}")
 
 
 if __name__ == "__main__":

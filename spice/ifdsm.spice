@@ -4,17 +4,20 @@
 * phases
 Xclk clk p1 p2 p3 p4 ph1 ph2 ph3 ph4 vdd vss clkgen
 
+* start-up and overload: clears the path capacitors and holds the DACs off
+Xseq ph1 ph3 d1 db1 d2 db2 d3 db3 d4 db4 clr run vdd vss sequencer
+
 * input resonator and first DAC
-Xin vinp vinn if1p if1n sen1p sen1n p1 p2 p3 p4 ph1 ph2 ph3 ph4 d1 db1 d2 db2 d3 db3 d4 db4 vdd vss npf_input
+Xin vinp vinn if1p if1n sen1p sen1n p1 p2 p3 p4 ph1 ph2 ph3 ph4 d1 db1 d2 db2 d3 db3 d4 db4 clr run vdd vss npf_input
 
 * shared IF amplifier
 * It inverts, so its outputs cross over to IF2. cmo and cmi close the CMFB loop here, where the cmfb bench breaks it.
 * Its inputs are the Kelvin sense nodes of the input resonator, which carry no signal current.
-Xota sen1p sen1n if2n if2p cm cm ibias vdd vss ota
+Xota sen1p sen1n if2n if2p cm cm ibias clr run vdd vss ota
 
 * second resonator and second DAC
 Xsec if2p if2n c2p1 c2n1 c2p2 c2n2 c2p3 c2n3 c2p4 c2n4 p1 p2 p3 p4 ph1 ph2 ph3 ph4
-+ d1 db1 d2 db2 d3 db3 d4 db4 vdd vss npf_second
++ d1 db1 d2 db2 d3 db3 d4 db4 clr run vdd vss npf_second
 
 * comparators, path i on ph(i+1)
 Xcmp1 c2p1 c2n1 ph2 d1 db1 vdd vss comparator

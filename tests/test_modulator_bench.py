@@ -7,12 +7,12 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import modulator  # noqa: E402
-from model.ideal import RECORD_FRAMES, SETTLE_FRAMES, TONE_HZ  # noqa: E402
+from model.ideal import RECORD_FRAMES, TONE_HZ  # noqa: E402
 from model.loop import CLOCK_HZ, Loop, simulate  # noqa: E402
 
 VDD = 1.2
 TAU = 1 / CLOCK_HZ
-FRAMES = SETTLE_FRAMES + RECORD_FRAMES + 2
+FRAMES = round(modulator.SETTLE / (4 * TAU)) + RECORD_FRAMES + 2
 
 
 def write_run(path, decisions, current=-1e-3, offset=0.1e-9):

@@ -30,8 +30,10 @@ C {ipin.sym} -600 880 0 0 {name=p23 lab=q3}
 C {ipin.sym} -600 920 0 0 {name=p24 lab=qb3}
 C {ipin.sym} -600 960 0 0 {name=p25 lab=q4}
 C {ipin.sym} -600 1000 0 0 {name=p26 lab=qb4}
-C {iopin.sym} -600 1040 0 0 {name=p27 lab=vdd}
-C {iopin.sym} -600 1080 0 0 {name=p28 lab=vss}
+C {ipin.sym} -600 1040 0 0 {name=p29 lab=clr}
+C {ipin.sym} -600 1080 0 0 {name=p30 lab=run}
+C {iopin.sym} -600 1120 0 0 {name=p27 lab=vdd}
+C {iopin.sym} -600 1160 0 0 {name=p28 lab=vss}
 T {path 1} 0 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MSP1 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l29 lab=ifp}
@@ -65,26 +67,15 @@ T {Rf2 = Ro x 0.962 less driver Ron, 2 um wide, as Rf1} 30 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 80 0 0 {name=RFN1 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 50 0 1 {name=l47 lab=ifn}
 C {lab_pin.sym} 250 110 0 1 {name=l48 lab=fn1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MIP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l49 lab=phb1}
-C {lab_pin.sym} -20 240 0 0 {name=l50 lab=ph1}
-C {lab_pin.sym} 20 210 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 20 240 0 1 {name=l52 lab=vdd}
-T {enable inverter} 50 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=MIN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 310 0 1 {name=l53 lab=phb1}
-C {lab_pin.sym} -20 340 0 0 {name=l54 lab=ph1}
-C {lab_pin.sym} 20 370 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 20 340 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MDPU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l57 lab=up1}
 C {lab_pin.sym} -20 500 0 0 {name=l58 lab=q1}
-C {lab_pin.sym} 20 470 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 20 470 0 1 {name=l59 lab=rp1}
 C {lab_pin.sym} 20 500 0 1 {name=l60 lab=vdd}
 T {half the first DAC's driver for twice its Rf} 50 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MEPU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l61 lab=fp1}
-C {lab_pin.sym} -20 600 0 0 {name=l62 lab=phb1}
+C {lab_pin.sym} -20 600 0 0 {name=l62 lab=enb1}
 C {lab_pin.sym} 20 570 0 1 {name=l63 lab=up1}
 C {lab_pin.sym} 20 600 0 1 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MEPD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -95,16 +86,16 @@ C {lab_pin.sym} 20 700 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MDPD1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l69 lab=dp1}
 C {lab_pin.sym} -20 800 0 0 {name=l70 lab=q1}
-C {lab_pin.sym} 20 830 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 20 830 0 1 {name=l71 lab=sp1}
 C {lab_pin.sym} 20 800 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 500 0 0 {name=MDNU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 530 0 1 {name=l73 lab=un1}
 C {lab_pin.sym} 230 500 0 0 {name=l74 lab=qb1}
-C {lab_pin.sym} 270 470 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 270 470 0 1 {name=l75 lab=rn1}
 C {lab_pin.sym} 270 500 0 1 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 600 0 0 {name=MENU1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 630 0 1 {name=l77 lab=fn1}
-C {lab_pin.sym} 230 600 0 0 {name=l78 lab=phb1}
+C {lab_pin.sym} 230 600 0 0 {name=l78 lab=enb1}
 C {lab_pin.sym} 270 570 0 1 {name=l79 lab=un1}
 C {lab_pin.sym} 270 600 0 1 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 700 0 0 {name=MEND1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -115,7 +106,7 @@ C {lab_pin.sym} 270 700 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 800 0 0 {name=MDND1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 770 0 1 {name=l85 lab=dn1}
 C {lab_pin.sym} 230 800 0 0 {name=l86 lab=qb1}
-C {lab_pin.sym} 270 830 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 270 830 0 1 {name=l87 lab=sn1}
 C {lab_pin.sym} 270 800 0 1 {name=l88 lab=vss}
 T {path 2} 600 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -200 0 0 {name=MSP2 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -146,24 +137,14 @@ C {lab_pin.sym} 600 110 0 1 {name=l106 lab=fp2}
 C {sg13g2_pr/rppd.sym} 850 80 0 0 {name=RFN2 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 50 0 1 {name=l107 lab=ifn}
 C {lab_pin.sym} 850 110 0 1 {name=l108 lab=fn2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 240 0 0 {name=MIP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 1 {name=l109 lab=phb2}
-C {lab_pin.sym} 580 240 0 0 {name=l110 lab=ph2}
-C {lab_pin.sym} 620 210 0 1 {name=l111 lab=vdd}
-C {lab_pin.sym} 620 240 0 1 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 340 0 0 {name=MIN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 310 0 1 {name=l113 lab=phb2}
-C {lab_pin.sym} 580 340 0 0 {name=l114 lab=ph2}
-C {lab_pin.sym} 620 370 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 620 340 0 1 {name=l116 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MDPU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 530 0 1 {name=l117 lab=up2}
 C {lab_pin.sym} 580 500 0 0 {name=l118 lab=q2}
-C {lab_pin.sym} 620 470 0 1 {name=l119 lab=vdd}
+C {lab_pin.sym} 620 470 0 1 {name=l119 lab=rp2}
 C {lab_pin.sym} 620 500 0 1 {name=l120 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MEPU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 630 0 1 {name=l121 lab=fp2}
-C {lab_pin.sym} 580 600 0 0 {name=l122 lab=phb2}
+C {lab_pin.sym} 580 600 0 0 {name=l122 lab=enb2}
 C {lab_pin.sym} 620 570 0 1 {name=l123 lab=up2}
 C {lab_pin.sym} 620 600 0 1 {name=l124 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MEPD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -174,16 +155,16 @@ C {lab_pin.sym} 620 700 0 1 {name=l128 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MDPD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 1 {name=l129 lab=dp2}
 C {lab_pin.sym} 580 800 0 0 {name=l130 lab=q2}
-C {lab_pin.sym} 620 830 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 620 830 0 1 {name=l131 lab=sp2}
 C {lab_pin.sym} 620 800 0 1 {name=l132 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 500 0 0 {name=MDNU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 530 0 1 {name=l133 lab=un2}
 C {lab_pin.sym} 830 500 0 0 {name=l134 lab=qb2}
-C {lab_pin.sym} 870 470 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 870 470 0 1 {name=l135 lab=rn2}
 C {lab_pin.sym} 870 500 0 1 {name=l136 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 600 0 0 {name=MENU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 630 0 1 {name=l137 lab=fn2}
-C {lab_pin.sym} 830 600 0 0 {name=l138 lab=phb2}
+C {lab_pin.sym} 830 600 0 0 {name=l138 lab=enb2}
 C {lab_pin.sym} 870 570 0 1 {name=l139 lab=un2}
 C {lab_pin.sym} 870 600 0 1 {name=l140 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 700 0 0 {name=MEND2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -194,7 +175,7 @@ C {lab_pin.sym} 870 700 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 850 800 0 0 {name=MDND2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 770 0 1 {name=l145 lab=dn2}
 C {lab_pin.sym} 830 800 0 0 {name=l146 lab=qb2}
-C {lab_pin.sym} 870 830 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 870 830 0 1 {name=l147 lab=sn2}
 C {lab_pin.sym} 870 800 0 1 {name=l148 lab=vss}
 T {path 3} 1200 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=MSP3 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -225,24 +206,14 @@ C {lab_pin.sym} 1200 110 0 1 {name=l166 lab=fp3}
 C {sg13g2_pr/rppd.sym} 1450 80 0 0 {name=RFN3 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 50 0 1 {name=l167 lab=ifn}
 C {lab_pin.sym} 1450 110 0 1 {name=l168 lab=fn3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MIP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l169 lab=phb3}
-C {lab_pin.sym} 1180 240 0 0 {name=l170 lab=ph3}
-C {lab_pin.sym} 1220 210 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 1220 240 0 1 {name=l172 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 340 0 0 {name=MIN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 310 0 1 {name=l173 lab=phb3}
-C {lab_pin.sym} 1180 340 0 0 {name=l174 lab=ph3}
-C {lab_pin.sym} 1220 370 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 1220 340 0 1 {name=l176 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MDPU3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 530 0 1 {name=l177 lab=up3}
 C {lab_pin.sym} 1180 500 0 0 {name=l178 lab=q3}
-C {lab_pin.sym} 1220 470 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} 1220 470 0 1 {name=l179 lab=rp3}
 C {lab_pin.sym} 1220 500 0 1 {name=l180 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MEPU3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 1 {name=l181 lab=fp3}
-C {lab_pin.sym} 1180 600 0 0 {name=l182 lab=phb3}
+C {lab_pin.sym} 1180 600 0 0 {name=l182 lab=enb3}
 C {lab_pin.sym} 1220 570 0 1 {name=l183 lab=up3}
 C {lab_pin.sym} 1220 600 0 1 {name=l184 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MEPD3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -253,16 +224,16 @@ C {lab_pin.sym} 1220 700 0 1 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MDPD3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l189 lab=dp3}
 C {lab_pin.sym} 1180 800 0 0 {name=l190 lab=q3}
-C {lab_pin.sym} 1220 830 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 1220 830 0 1 {name=l191 lab=sp3}
 C {lab_pin.sym} 1220 800 0 1 {name=l192 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 500 0 0 {name=MDNU3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1470 530 0 1 {name=l193 lab=un3}
 C {lab_pin.sym} 1430 500 0 0 {name=l194 lab=qb3}
-C {lab_pin.sym} 1470 470 0 1 {name=l195 lab=vdd}
+C {lab_pin.sym} 1470 470 0 1 {name=l195 lab=rn3}
 C {lab_pin.sym} 1470 500 0 1 {name=l196 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 600 0 0 {name=MENU3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1470 630 0 1 {name=l197 lab=fn3}
-C {lab_pin.sym} 1430 600 0 0 {name=l198 lab=phb3}
+C {lab_pin.sym} 1430 600 0 0 {name=l198 lab=enb3}
 C {lab_pin.sym} 1470 570 0 1 {name=l199 lab=un3}
 C {lab_pin.sym} 1470 600 0 1 {name=l200 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 700 0 0 {name=MEND3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -273,7 +244,7 @@ C {lab_pin.sym} 1470 700 0 1 {name=l204 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 800 0 0 {name=MDND3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1470 770 0 1 {name=l205 lab=dn3}
 C {lab_pin.sym} 1430 800 0 0 {name=l206 lab=qb3}
-C {lab_pin.sym} 1470 830 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 1470 830 0 1 {name=l207 lab=sn3}
 C {lab_pin.sym} 1470 800 0 1 {name=l208 lab=vss}
 T {path 4} 1800 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MSP4 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -304,24 +275,14 @@ C {lab_pin.sym} 1800 110 0 1 {name=l226 lab=fp4}
 C {sg13g2_pr/rppd.sym} 2050 80 0 0 {name=RFN4 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2050 50 0 1 {name=l227 lab=ifn}
 C {lab_pin.sym} 2050 110 0 1 {name=l228 lab=fn4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 240 0 0 {name=MIP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l229 lab=phb4}
-C {lab_pin.sym} 1780 240 0 0 {name=l230 lab=ph4}
-C {lab_pin.sym} 1820 210 0 1 {name=l231 lab=vdd}
-C {lab_pin.sym} 1820 240 0 1 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 340 0 0 {name=MIN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 310 0 1 {name=l233 lab=phb4}
-C {lab_pin.sym} 1780 340 0 0 {name=l234 lab=ph4}
-C {lab_pin.sym} 1820 370 0 1 {name=l235 lab=vss}
-C {lab_pin.sym} 1820 340 0 1 {name=l236 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MDPU4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 530 0 1 {name=l237 lab=up4}
 C {lab_pin.sym} 1780 500 0 0 {name=l238 lab=q4}
-C {lab_pin.sym} 1820 470 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} 1820 470 0 1 {name=l239 lab=rp4}
 C {lab_pin.sym} 1820 500 0 1 {name=l240 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MEPU4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 630 0 1 {name=l241 lab=fp4}
-C {lab_pin.sym} 1780 600 0 0 {name=l242 lab=phb4}
+C {lab_pin.sym} 1780 600 0 0 {name=l242 lab=enb4}
 C {lab_pin.sym} 1820 570 0 1 {name=l243 lab=up4}
 C {lab_pin.sym} 1820 600 0 1 {name=l244 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=MEPD4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -332,16 +293,16 @@ C {lab_pin.sym} 1820 700 0 1 {name=l248 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MDPD4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 1 {name=l249 lab=dp4}
 C {lab_pin.sym} 1780 800 0 0 {name=l250 lab=q4}
-C {lab_pin.sym} 1820 830 0 1 {name=l251 lab=vss}
+C {lab_pin.sym} 1820 830 0 1 {name=l251 lab=sp4}
 C {lab_pin.sym} 1820 800 0 1 {name=l252 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2050 500 0 0 {name=MDNU4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2070 530 0 1 {name=l253 lab=un4}
 C {lab_pin.sym} 2030 500 0 0 {name=l254 lab=qb4}
-C {lab_pin.sym} 2070 470 0 1 {name=l255 lab=vdd}
+C {lab_pin.sym} 2070 470 0 1 {name=l255 lab=rn4}
 C {lab_pin.sym} 2070 500 0 1 {name=l256 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2050 600 0 0 {name=MENU4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2070 630 0 1 {name=l257 lab=fn4}
-C {lab_pin.sym} 2030 600 0 0 {name=l258 lab=phb4}
+C {lab_pin.sym} 2030 600 0 0 {name=l258 lab=enb4}
 C {lab_pin.sym} 2070 570 0 1 {name=l259 lab=un4}
 C {lab_pin.sym} 2070 600 0 1 {name=l260 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2050 700 0 0 {name=MEND4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -352,5 +313,148 @@ C {lab_pin.sym} 2070 700 0 1 {name=l264 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2050 800 0 0 {name=MDND4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2070 770 0 1 {name=l265 lab=dn4}
 C {lab_pin.sym} 2030 800 0 0 {name=l266 lab=qb4}
-C {lab_pin.sym} 2070 830 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 2070 830 0 1 {name=l267 lab=sn4}
 C {lab_pin.sym} 2070 800 0 1 {name=l268 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1460 0 0 {name=MCL1 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1430 0 1 {name=l1292 lab=c2p1}
+C {lab_pin.sym} -20 1460 0 0 {name=l1293 lab=clr}
+C {lab_pin.sym} 20 1490 0 1 {name=l1294 lab=c2n1}
+C {lab_pin.sym} 20 1460 0 1 {name=l1295 lab=vss}
+T {clear: shorts C2 while clr is high} 50 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1460 0 0 {name=MCL2 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1430 0 1 {name=l1320 lab=c2p2}
+C {lab_pin.sym} 580 1460 0 0 {name=l1321 lab=clr}
+C {lab_pin.sym} 620 1490 0 1 {name=l1322 lab=c2n2}
+C {lab_pin.sym} 620 1460 0 1 {name=l1323 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1460 0 0 {name=MCL3 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1430 0 1 {name=l1348 lab=c2p3}
+C {lab_pin.sym} 1180 1460 0 0 {name=l1349 lab=clr}
+C {lab_pin.sym} 1220 1490 0 1 {name=l1350 lab=c2n3}
+C {lab_pin.sym} 1220 1460 0 1 {name=l1351 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1460 0 0 {name=MCL4 l=0.4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1430 0 1 {name=l1376 lab=c2p4}
+C {lab_pin.sym} 1780 1460 0 0 {name=l1377 lab=clr}
+C {lab_pin.sym} 1820 1490 0 1 {name=l1378 lab=c2n4}
+C {lab_pin.sym} 1820 1460 0 1 {name=l1379 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MIP1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l2379 lab=vdd}
+C {lab_pin.sym} -20 960 0 0 {name=l2380 lab=ph1}
+C {lab_pin.sym} 20 990 0 1 {name=l2381 lab=enb1}
+C {lab_pin.sym} 20 960 0 1 {name=l2382 lab=vdd}
+T {enable inverter} 50 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 960 0 0 {name=MIN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 930 0 1 {name=l2383 lab=enb1}
+C {lab_pin.sym} 230 960 0 0 {name=l2384 lab=ph1}
+C {lab_pin.sym} 270 990 0 1 {name=l2385 lab=vss}
+C {lab_pin.sym} 270 960 0 1 {name=l2386 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1060 0 0 {name=MRPU1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 1 {name=l2387 lab=vdd}
+C {lab_pin.sym} -20 1060 0 0 {name=l2388 lab=clr}
+C {lab_pin.sym} 20 1090 0 1 {name=l2389 lab=rp1}
+C {lab_pin.sym} 20 1060 0 1 {name=l2390 lab=vdd}
+T {run devices keep the stacks off during a clear; twice the stack's width} 50 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 1060 0 0 {name=MRNU1 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 270 1030 0 1 {name=l2391 lab=vdd}
+C {lab_pin.sym} 230 1060 0 0 {name=l2392 lab=clr}
+C {lab_pin.sym} 270 1090 0 1 {name=l2393 lab=rn1}
+C {lab_pin.sym} 270 1060 0 1 {name=l2394 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=MRPD1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1130 0 1 {name=l2395 lab=sp1}
+C {lab_pin.sym} -20 1160 0 0 {name=l2396 lab=run}
+C {lab_pin.sym} 20 1190 0 1 {name=l2397 lab=vss}
+C {lab_pin.sym} 20 1160 0 1 {name=l2398 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 1160 0 0 {name=MRND1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 1130 0 1 {name=l2399 lab=sn1}
+C {lab_pin.sym} 230 1160 0 0 {name=l2400 lab=run}
+C {lab_pin.sym} 270 1190 0 1 {name=l2401 lab=vss}
+C {lab_pin.sym} 270 1160 0 1 {name=l2402 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 960 0 0 {name=MIP2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 930 0 1 {name=l2403 lab=vdd}
+C {lab_pin.sym} 580 960 0 0 {name=l2404 lab=ph2}
+C {lab_pin.sym} 620 990 0 1 {name=l2405 lab=enb2}
+C {lab_pin.sym} 620 960 0 1 {name=l2406 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 960 0 0 {name=MIN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 930 0 1 {name=l2407 lab=enb2}
+C {lab_pin.sym} 830 960 0 0 {name=l2408 lab=ph2}
+C {lab_pin.sym} 870 990 0 1 {name=l2409 lab=vss}
+C {lab_pin.sym} 870 960 0 1 {name=l2410 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1060 0 0 {name=MRPU2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1030 0 1 {name=l2411 lab=vdd}
+C {lab_pin.sym} 580 1060 0 0 {name=l2412 lab=clr}
+C {lab_pin.sym} 620 1090 0 1 {name=l2413 lab=rp2}
+C {lab_pin.sym} 620 1060 0 1 {name=l2414 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 1060 0 0 {name=MRNU2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 1030 0 1 {name=l2415 lab=vdd}
+C {lab_pin.sym} 830 1060 0 0 {name=l2416 lab=clr}
+C {lab_pin.sym} 870 1090 0 1 {name=l2417 lab=rn2}
+C {lab_pin.sym} 870 1060 0 1 {name=l2418 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1160 0 0 {name=MRPD2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1130 0 1 {name=l2419 lab=sp2}
+C {lab_pin.sym} 580 1160 0 0 {name=l2420 lab=run}
+C {lab_pin.sym} 620 1190 0 1 {name=l2421 lab=vss}
+C {lab_pin.sym} 620 1160 0 1 {name=l2422 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 1160 0 0 {name=MRND2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 1130 0 1 {name=l2423 lab=sn2}
+C {lab_pin.sym} 830 1160 0 0 {name=l2424 lab=run}
+C {lab_pin.sym} 870 1190 0 1 {name=l2425 lab=vss}
+C {lab_pin.sym} 870 1160 0 1 {name=l2426 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 960 0 0 {name=MIP3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 1 {name=l2427 lab=vdd}
+C {lab_pin.sym} 1180 960 0 0 {name=l2428 lab=ph3}
+C {lab_pin.sym} 1220 990 0 1 {name=l2429 lab=enb3}
+C {lab_pin.sym} 1220 960 0 1 {name=l2430 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 960 0 0 {name=MIN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1470 930 0 1 {name=l2431 lab=enb3}
+C {lab_pin.sym} 1430 960 0 0 {name=l2432 lab=ph3}
+C {lab_pin.sym} 1470 990 0 1 {name=l2433 lab=vss}
+C {lab_pin.sym} 1470 960 0 1 {name=l2434 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1060 0 0 {name=MRPU3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1030 0 1 {name=l2435 lab=vdd}
+C {lab_pin.sym} 1180 1060 0 0 {name=l2436 lab=clr}
+C {lab_pin.sym} 1220 1090 0 1 {name=l2437 lab=rp3}
+C {lab_pin.sym} 1220 1060 0 1 {name=l2438 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 1060 0 0 {name=MRNU3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 1030 0 1 {name=l2439 lab=vdd}
+C {lab_pin.sym} 1430 1060 0 0 {name=l2440 lab=clr}
+C {lab_pin.sym} 1470 1090 0 1 {name=l2441 lab=rn3}
+C {lab_pin.sym} 1470 1060 0 1 {name=l2442 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1160 0 0 {name=MRPD3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1130 0 1 {name=l2443 lab=sp3}
+C {lab_pin.sym} 1180 1160 0 0 {name=l2444 lab=run}
+C {lab_pin.sym} 1220 1190 0 1 {name=l2445 lab=vss}
+C {lab_pin.sym} 1220 1160 0 1 {name=l2446 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 1160 0 0 {name=MRND3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1470 1130 0 1 {name=l2447 lab=sn3}
+C {lab_pin.sym} 1430 1160 0 0 {name=l2448 lab=run}
+C {lab_pin.sym} 1470 1190 0 1 {name=l2449 lab=vss}
+C {lab_pin.sym} 1470 1160 0 1 {name=l2450 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 960 0 0 {name=MIP4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 930 0 1 {name=l2451 lab=vdd}
+C {lab_pin.sym} 1780 960 0 0 {name=l2452 lab=ph4}
+C {lab_pin.sym} 1820 990 0 1 {name=l2453 lab=enb4}
+C {lab_pin.sym} 1820 960 0 1 {name=l2454 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 960 0 0 {name=MIN4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2070 930 0 1 {name=l2455 lab=enb4}
+C {lab_pin.sym} 2030 960 0 0 {name=l2456 lab=ph4}
+C {lab_pin.sym} 2070 990 0 1 {name=l2457 lab=vss}
+C {lab_pin.sym} 2070 960 0 1 {name=l2458 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1060 0 0 {name=MRPU4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1030 0 1 {name=l2459 lab=vdd}
+C {lab_pin.sym} 1780 1060 0 0 {name=l2460 lab=clr}
+C {lab_pin.sym} 1820 1090 0 1 {name=l2461 lab=rp4}
+C {lab_pin.sym} 1820 1060 0 1 {name=l2462 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2050 1060 0 0 {name=MRNU4 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2070 1030 0 1 {name=l2463 lab=vdd}
+C {lab_pin.sym} 2030 1060 0 0 {name=l2464 lab=clr}
+C {lab_pin.sym} 2070 1090 0 1 {name=l2465 lab=rn4}
+C {lab_pin.sym} 2070 1060 0 1 {name=l2466 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1160 0 0 {name=MRPD4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1130 0 1 {name=l2467 lab=sp4}
+C {lab_pin.sym} 1780 1160 0 0 {name=l2468 lab=run}
+C {lab_pin.sym} 1820 1190 0 1 {name=l2469 lab=vss}
+C {lab_pin.sym} 1820 1160 0 1 {name=l2470 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 1160 0 0 {name=MRND4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2070 1130 0 1 {name=l2471 lab=sn4}
+C {lab_pin.sym} 2030 1160 0 0 {name=l2472 lab=run}
+C {lab_pin.sym} 2070 1190 0 1 {name=l2473 lab=vss}
+C {lab_pin.sym} 2070 1160 0 1 {name=l2474 lab=vss}

@@ -239,5 +239,28 @@ C {opin.sym} -400 150 0 0 {name=p4 lab=outn}
 C {opin.sym} -400 200 0 0 {name=p5 lab=cmo}
 C {ipin.sym} -400 250 0 0 {name=p6 lab=cmi}
 C {iopin.sym} -400 300 0 0 {name=p7 lab=ibias}
-C {iopin.sym} -400 350 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -400 400 0 0 {name=p9 lab=vss}
+C {ipin.sym} -400 350 0 0 {name=p10 lab=clr}
+C {ipin.sym} -400 400 0 0 {name=p11 lab=run}
+C {iopin.sym} -400 450 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 500 0 0 {name=p9 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=MHNP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 1 {name=l1142 lab=gnp}
+C {lab_pin.sym} -20 2300 0 0 {name=l1143 lab=clr}
+C {lab_pin.sym} 20 2330 0 1 {name=l1144 lab=ibias}
+C {lab_pin.sym} 20 2300 0 1 {name=l1145 lab=vss}
+T {gate hold: the coupling caps would keep a stuck level for 0.3 us time constants} 50 2290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2300 0 0 {name=MHNN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2270 0 1 {name=l1146 lab=gnn}
+C {lab_pin.sym} 380 2300 0 0 {name=l1147 lab=clr}
+C {lab_pin.sym} 420 2330 0 1 {name=l1148 lab=ibias}
+C {lab_pin.sym} 420 2300 0 1 {name=l1149 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2300 0 0 {name=MHPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2270 0 1 {name=l1150 lab=cmi}
+C {lab_pin.sym} 780 2300 0 0 {name=l1151 lab=run}
+C {lab_pin.sym} 820 2330 0 1 {name=l1152 lab=gpp}
+C {lab_pin.sym} 820 2300 0 1 {name=l1153 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2300 0 0 {name=MHPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2270 0 1 {name=l1154 lab=cmi}
+C {lab_pin.sym} 1180 2300 0 0 {name=l1155 lab=run}
+C {lab_pin.sym} 1220 2330 0 1 {name=l1156 lab=gpn}
+C {lab_pin.sym} 1220 2300 0 1 {name=l1157 lab=vdd}
