@@ -28,9 +28,21 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@
 	$(PYTHON_EXE) layout/gds_markers.py $@
 
+# Drawn cells as the models configuration simulates them: the sign-off tool's extraction with each transistor's
+# fingers joined, which cuts the device count of the drawn cells by three.
+MERGED := $(addprefix build/merged/,$(addsuffix .spice,$(LAYOUTS)))
+
+.PHONY: merged
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.py
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
 # whole modulator at typical, with a spectrum plot
 .PHONY: sim
-sim: netlists
+sim: netlists merged
 	python3 benches/sim.py --corner tt
 
 .PHONY: pytest
@@ -41,12 +53,28 @@ pytest:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test
-test: netlists layout pytest
+test: netlists layout merged pytest
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 .PHONY: clean
 clean:
 	rm -rf build
+
+# long records and special starts, each recorded under doc/runs/ with its spectrum
+.PHONY: longrun overload latestart
+longrun: netlists merged
+	python3 benches/sim.py --corner $(CORNER) --name longrun_$(CORNER) --dbfs -3 --start 0.5e-6 --frames 600 \
+		--stop 4.52e-6 --reltol 1e-4 --record doc/runs
+
+# +3 dBFS for 0.2 us, then -6 dBFS; figures over the last 1 us
+overload: netlists merged
+	python3 benches/sim.py --corner ss_cold --name overload_ss_cold --burst-dbfs 3 --burst-start 0.6e-6 \
+		--burst-length 0.2e-6 --start 2.42e-6 --stop 3.44e-6 --record doc/runs
+
+# clock 1 us after the supply
+latestart: netlists merged
+	python3 benches/sim.py --corner $(CORNER) --name latestart_$(CORNER) --clock-delay 1.05e-6 --start 1.6e-6 \
+		--stop 2.62e-6 --record doc/runs
 
 # block fixtures at one corner, recorded in doc/fixtures/
 CORNER ?= tt

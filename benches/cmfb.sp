@@ -20,6 +20,17 @@ Ib2 vdd ibias2 10u
 Rp2 inp2 mid 2k
 Rn2 inn2 mid 2k
 
+* The break must not unload cmo: it drives the cmi input of an idle copy, biased like the OTA under test,
+* as it drives its own cmi when the loop is closed.
+Xonr rinp1 rinn1 routp1 routn1 rcmo1 cmo1 ribias1 0 vdd vdd 0 ota
+Ibr1 vdd ribias1 10u
+Rrp1 rinp1 mid 2k
+Rrn1 rinn1 mid 2k
+Xoffr rinp2 rinn2 routp2 routn2 rcmo2 cmo2 ribias2 0 vdd vdd 0 ota
+Ibr2 vdd ribias2 10u
+Rrp2 rinp2 mid 2k
+Rrn2 rinn2 mid 2k
+
 * loop break: cmi copies cmo through a 1e9 s low-pass and adds the test signal
 Rb1 cmo1 f1 1e9
 Cb1 f1 0 1

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 STDCELLS = MODELS.parents[2] / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CELLS = ["npf_input", "ota", "npf_second", "comparator", "clkgen", "sequencer"]
+DRAWN = ["npf_input", "ota"]
 
 
 def _corners():
@@ -34,11 +35,19 @@ def header(corner):
     ]) + "\n"
 
 
-def prepare(workdir, corner):
+def netlist(cell, drawn=True):
+    """The drawn cells' extraction with joined fingers (make merged), as the sign-off simulates them."""
+    path = ROOT / ("build/merged" if drawn and cell in DRAWN else "build/netlist") / f"{cell}.spice"
+    if not path.exists():
+        raise SystemExit(f"{path} is missing; run make netlists merged")
+    return path.read_text()
+
+
+def prepare(workdir, corner, drawn=True):
     """Write header.spice, cells.spice and .spiceinit into workdir."""
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "header.spice").write_text(header(corner))
-    cells = "".join((ROOT / "build/netlist" / f"{cell}.spice").read_text() for cell in CELLS)
+    cells = "".join(netlist(cell, drawn) for cell in CELLS)
     (workdir / "cells.spice").write_text(cells)
     (workdir / ".spiceinit").write_text("set num_threads=1\n" + (MODELS.parent / ".spiceinit").read_text())
     return workdir / "header.spice", workdir / "cells.spice"

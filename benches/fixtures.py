@@ -13,7 +13,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def run(deck, corner, workdir):
-    header, cells = corners.prepare(workdir, corner)
+    header, cells = corners.prepare(workdir, corner, drawn=False)
     title, *body = deck.read_text().splitlines()
     (workdir / "run.sp").write_text("\n".join([title, f".include {header}", f".include {cells}",
                                               f".include {corners.STDCELLS}", *body]) + "\n")

@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import corners  # noqa: E402
 from model.ideal import RECORD_FRAMES, TONE_HZ, signal_transfer_db  # noqa: E402
 from model.loop import CLOCK_HZ, Loop, PATHS  # noqa: E402
-from model.measure import MeasureError, interleave, read_waveforms, sample_decisions, tone_gain_db  # noqa: E402
+from model.measure import (MeasureError, interleave, latest_change, read_waveforms, sample_decisions,  # noqa: E402
+                           tone_gain_db)
 
 DBFS = -6.0
 SETTLE = 0.6e-6
@@ -51,8 +52,22 @@ def measure(path, vdd, dbfs=DBFS, start=SETTLE, frames=RECORD_FRAMES):
     window = (t >= start) & (t <= start + frames * PATHS * tau)
     current = -wave["i(vdd)"][window]
     power = vdd * np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0])
-    return {"gain_error_db": gain - ideal, "tone_gain_db": gain, "ideal_gain_db": ideal,
-            "paths_active": active, "power_mw": power * 1e3, "stream": stream}
+
+    figures = {"gain_error_db": gain - ideal, "tone_gain_db": gain, "ideal_gain_db": ideal,
+               "paths_active": active, "power_mw": power * 1e3}
+
+    # latest decision after its comparator's clock, ph(i+1), over the paths that toggle
+    stop = start + frames * PATHS * tau
+    settle = []
+    for i in range(1, PATHS + 1):
+        try:
+            settle.append(latest_change(t, wave[f"v(d{i})"], wave[f"v(ph{i % PATHS + 1})"], vdd / 2, start, stop))
+        except MeasureError:
+            pass
+    if settle:
+        figures["decision_latest_ns"] = max(settle) * 1e9
+    figures["stream"] = stream
+    return figures
 
 
 def main():

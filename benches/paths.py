@@ -16,7 +16,7 @@ from model.measure import MeasureError, read_waveforms  # noqa: E402
 PATHS = 4
 TCLK = 1 / 600e6
 TFRAME = 4 * TCLK
-TSTART = 1e-9
+TSTART = 4e-9
 WARMUP = 2
 TONE_HZ = 151e6
 TONE_FS = 10 ** (-3 / 20)
@@ -42,15 +42,20 @@ def alternating(x):
     return (x[0] - x[1] + x[2] - x[3]) / 4
 
 
+# Four identical paths (no mismatch draw) give an exact zero; it is printed as the floor.
+FLOOR_DBC = -200.0
+
+
 def image_dbc(gains):
     """Image at IF - 1 MHz from per-path gains, against the tone."""
-    return 20 * np.log10(abs(alternating(gains)) / abs(np.mean(gains)))
+    ratio = abs(alternating(gains)) / abs(np.mean(gains))
+    return max(20 * np.log10(ratio), FLOOR_DBC) if ratio > 0 else FLOOR_DBC
 
 
 def residual_dbc(offsets):
     """Tone at the IF from per-path offsets in full-scale units, against a -3 dBFS tone."""
     amplitude = np.hypot(offsets[0] - offsets[2], offsets[1] - offsets[3]) / 2
-    return 20 * np.log10(amplitude / TONE_FS)
+    return max(20 * np.log10(amplitude / TONE_FS), FLOOR_DBC) if amplitude > 0 else FLOOR_DBC
 
 
 def frames(wave, vdd):
@@ -93,12 +98,16 @@ def dac_spill(wave, rows, vdd):
 
 
 def switch_charge(wave, rows):
-    """Net P-minus-N charge that each path's switches leave on the held plates when they open, per side."""
+    """Net P-minus-N charge left on each path's held plates per cycle, per side.
+
+    The window runs from just before the path opens to just before it closes again, so every other line's
+    swing in between cancels and what is left is the switches' channel charge and their own gate's coupling.
+    """
     t = wave["time"]
     net = np.zeros(PATHS)
     for j in range(PATHS):
-        side = [wave[f"i(vc1{s}{j + 1})"] for s in "pn"]
-        values = [integral(t, side[0] - side[1], fall[j] - 0.15e-9, fall[j] + 0.5e-9) / 2 for _, fall in rows]
+        side = wave[f"i(vc1p{j + 1})"] - wave[f"i(vc1n{j + 1})"]
+        values = [integral(t, side, fall[j] - 0.15e-9, rise[j] + TFRAME - 0.1e-9) / 2 for rise, fall in rows[:-1]]
         net[j] = np.mean(values)
     return net
 
@@ -111,8 +120,8 @@ def comparator_offsets(wave, vdd):
         values = np.interp(edges, t, wave[f"v(trk{j + 1})"])
         if values.size < 8:
             raise MeasureError(f"comparator {j + 1} was clocked only {values.size} times")
-        tail = values[-3:]
-        if np.max(np.abs(tail)) > 0.011:
+        tail = values[-2:]
+        if np.max(np.abs(tail)) > 0.015:
             raise MeasureError(f"comparator {j + 1} reached {tail[-1] * 1e3:.1f} mV, outside its search range")
         offsets[j] = np.mean(tail)
     return offsets

@@ -1,19 +1,20 @@
 ifdsm characterization of the four paths: DAC weights, switch charge, timing, comparators and OTA
-.param tclk=1.66667n tframe='4*tclk' tstart=1n tslow='tstart+6*tframe' tstop='tstart+10*tframe'
-.csparam tstop={1n+40*1.66667n}
+.param tclk=1.66667n tframe='4*tclk' tstart=4n tstop='tstart+10*tframe'
+.csparam tstop={4n+40*1.66667n}
 .csparam vsupply={vdd}
 
-* supply, clock and bias
-Vsup vsrc 0 {vdd}
+* clocked chain: supply ramped from zero, so the many operating points of the static chain below are solved
+* with it off, then clock, bias and mid-supply
+Vsup vsrc 0 pwl(0 0 3n {vdd})
 Rsup vsrc vdd 0.5
 Vclk clk_src 0 pulse(0 {vdd} {tstart} 50p 50p {tclk/2-50p} {tclk})
 Rclk clk_src clk 50
 Bbias vdd ibias i=10u*(1-exp(-max(v(vdd)-v(ibias),0)/0.05))
-Vmid mid_src 0 {vdd/2}
+Emid mid_src 0 vsrc 0 0.5
 Rmid mid_src mid 50
-Vmidh mid_hold 0 {vdd/2}
+Emidh mid_hold 0 vsrc 0 0.5
 
-* clocked chain: the clock generator with its real loads
+* the clock generator with its real loads
 Xclk clk p1 p2 p3 p4 ph1 ph2 ph3 ph4 vdd 0 clkgen
 XWP1 p1 0 cparasitic C=50f
 XWP2 p2 0 cparasitic C=50f
@@ -83,7 +84,7 @@ Rqb2 qbs2 qb2 50
 Rqb3 qbs3 qb3 50
 Rqb4 qbs4 qb4 50
 
-* comparators on their clocks, each input tracking its trip point: 2 mV a frame, then 0.25 mV
+* comparators on their clocks, each input searching its trip point: 8 mV in the first frame, halving every frame
 Xc1 cin1p cin1n ph2 cq1 cqb1 vdd 0 comparator
 Xc2 cin2p cin2n ph3 cq2 cqb2 vdd 0 comparator
 Xc3 cin3p cin3n ph4 cq3 cqb3 vdd 0 comparator
@@ -104,34 +105,37 @@ Et3p ct3p mid_hold trk3 0 0.5
 Et3n ct3n mid_hold trk3 0 -0.5
 Et4p ct4p mid_hold trk4 0 0.5
 Et4n ct4n mid_hold trk4 0 -0.5
-Rc1p ct1p cin1p 1k
-Rc1n ct1n cin1n 1k
-Rc2p ct2p cin2p 1k
-Rc2n ct2n cin2n 1k
-Rc3p ct3p cin3p 1k
-Rc3n ct3n cin3n 1k
-Rc4p ct4p cin4p 1k
-Rc4n ct4n cin4n 1k
+Rc1p ct1p cin1p 100
+Rc1n ct1n cin1n 100
+Rc2p ct2p cin2p 100
+Rc2n ct2n cin2n 100
+Rc3p ct3p cin3p 100
+Rc3n ct3n cin3n 100
+Rc4p ct4p cin4p 100
+Rc4n ct4n cin4n 100
 XCc1 cin1p cin1n cap_cmim w=66.83u l=66.83u
 XCc2 cin2p cin2n cap_cmim w=66.83u l=66.83u
 XCc3 cin3p cin3n cap_cmim w=66.83u l=66.83u
 XCc4 cin4p cin4n cap_cmim w=66.83u l=66.83u
-Btrk1 0 trk1 i=(time < {tstart} ? 0 : time < {tslow} ? 0.3u : 0.0375u)*(v(cq1) > 0.5*v(vdd) ? -1 : 1)
-Btrk2 0 trk2 i=(time < {tstart} ? 0 : time < {tslow} ? 0.3u : 0.0375u)*(v(cq2) > 0.5*v(vdd) ? -1 : 1)
-Btrk3 0 trk3 i=(time < {tstart} ? 0 : time < {tslow} ? 0.3u : 0.0375u)*(v(cq3) > 0.5*v(vdd) ? -1 : 1)
-Btrk4 0 trk4 i=(time < {tstart} ? 0 : time < {tslow} ? 0.3u : 0.0375u)*(v(cq4) > 0.5*v(vdd) ? -1 : 1)
+Btrk1 0 trk1 i=(time < {tstart} ? 0 : 1.7u*exp(-0.693*(time-{tstart})/{tframe}))*(v(cq1) > 0.5*v(vdd) ? -1 : 1)
+Btrk2 0 trk2 i=(time < {tstart} ? 0 : 1.7u*exp(-0.693*(time-{tstart})/{tframe}))*(v(cq2) > 0.5*v(vdd) ? -1 : 1)
+Btrk3 0 trk3 i=(time < {tstart} ? 0 : 1.7u*exp(-0.693*(time-{tstart})/{tframe}))*(v(cq3) > 0.5*v(vdd) ? -1 : 1)
+Btrk4 0 trk4 i=(time < {tstart} ? 0 : 1.7u*exp(-0.693*(time-{tstart})/{tframe}))*(v(cq4) > 0.5*v(vdd) ? -1 : 1)
 Ctrk1 trk1 0 1p
 Ctrk2 trk2 0 1p
 Ctrk3 trk3 0 1p
 Ctrk4 trk4 0 1p
 
-* static chain: DAC currents with the IF nodes held, node capacitance and the OTA with every path open
-Xins mid mid sf1p sf1n ss1p ss1n 0 0 0 0 sph1 sph2 sph3 sph4 sq sqb sq sqb sq sqb sq sqb 0 srun vdd 0
+* static chain on its own supply: DAC currents with the IF nodes held, node capacitance and the OTA with
+* every path open
+Vsups svdd 0 {vdd}
+Vsmid smid 0 {vdd/2}
+Xins smid smid sf1p sf1n ss1p ss1n 0 0 0 0 sph1 sph2 sph3 sph4 sq sqb sq sqb sq sqb sq sqb 0 srun svdd 0
 + npf_input
-Xotas ss1p ss1n sf2n sf2p scm scm sbias 0 vdd vdd 0 ota
+Xotas ss1p ss1n sf2n sf2p scm scm sbias 0 svdd svdd 0 ota
 Xsecs sf2p sf2n sc2p1 sc2n1 sc2p2 sc2n2 sc2p3 sc2n3 sc2p4 sc2n4 0 0 0 0 sph1 sph2 sph3 sph4
-+ sq sqb sq sqb sq sqb sq sqb 0 srun vdd 0 npf_second
-Bbiass vdd sbias i=10u*(1-exp(-max(v(vdd)-v(sbias),0)/0.05))
++ sq sqb sq sqb sq sqb sq sqb 0 srun svdd 0 npf_second
+Bbiass svdd sbias i=10u*(1-exp(-max(v(svdd)-v(sbias),0)/0.05))
 XWT1 sf1p 0 cparasitic C=15f
 XWT2 sf1n 0 cparasitic C=15f
 XWT3 ss1p 0 cparasitic C=15f
@@ -144,15 +148,15 @@ Vsph3 sph3 0 0
 Vsph4 sph4 0 0
 Vsrun srun 0 0
 Vsq sq 0 0
-Bsqb sqb 0 v=v(vdd)-v(sq)
+Bsqb sqb 0 v=v(svdd)-v(sq)
 Rh1p sf1p m1p 1e12
 Rh1n sf1n m1n 1e12
 Rh2p sf2p m2p 1e12
 Rh2n sf2n m2n 1e12
-Vm1p m1p mid_hold 0
-Vm1n m1n mid_hold 0
-Vm2p m2p mid_hold 0
-Vm2n m2n mid_hold 0
+Vm1p m1p smid 0
+Vm1n m1n smid 0
+Vm2p m2p smid 0
+Vm2n m2n smid 0
 Isf1p 0 sf1p dc 0 ac 0
 Isf1n 0 sf1n dc 0 ac 0 180
 Iss1p 0 ss1p dc 0 ac 0
@@ -221,7 +225,7 @@ print a1 gm_ms
 
 * OTA output noise at the IF, differential; an estimate, because ngspice has no periodic noise analysis
 noise v(sf2p, sf2n) iss1p lin 1 150e6 150e6
-let ota_noise_out_nv = onoise_spectrum[0]*1e9
+let ota_noise_out_nv = onoise_spectrum*1e9
 print ota_noise_out_nv
 alter iss1p acmag=0
 alter iss1n acmag=0

@@ -78,6 +78,7 @@ def main():
     parser.add_argument("--burst-start", type=float, default=0.6e-6)
     parser.add_argument("--burst-length", type=float, default=0.2e-6)
     parser.add_argument("--png", default=None, help="spectrum plot; default: in the run folder")
+    parser.add_argument("--record", default=None, help="folder for NAME.md and NAME.png, the run's record")
     args = parser.parse_args()
 
     name = args.name or args.corner
@@ -114,8 +115,25 @@ def main():
     for key, value in figures.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
     png = Path(args.png) if args.png else workdir / "spectrum.png"
+    if args.record:
+        png = ROOT / args.record / f"{name}.png"
+        png.parent.mkdir(parents=True, exist_ok=True)
     plot(stream, png, f"run {name}: {args.corner}, {args.dbfs:g} dBFS, {stream.size} samples (transistors)")
     print(f"spectrum: {png}")
+    if args.record:
+        record(ROOT / args.record / f"{name}.md", name, args, figures, png)
+
+
+def record(path, name, args, figures, png):
+    command = " ".join(sys.argv[1:])
+    lines = [f"# Run {name}", "",
+             f"Written by benches/sim.py ({command}). Whole modulator on transistors, the drawn cells from their",
+             "extraction with joined fingers, at the corner's nominal devices.", "",
+             "| Figure | Value |", "|---|---|"]
+    lines += [f"| {key} | {value:.4g} |" if isinstance(value, float) else f"| {key} | {value} |"
+              for key, value in figures.items()]
+    lines += ["", f"![Output spectrum, run {name}]({png.name})", ""]
+    path.write_text("\n".join(lines))
 
 
 if __name__ == "__main__":

@@ -63,6 +63,26 @@ def sample_decisions(time, decision, clock, threshold, window_lag):
     return time[edges] - window_lag, bits
 
 
+def latest_change(time, decision, clock, threshold, start, stop):
+    """Longest delay from a rising clock edge to the decision's next crossing within one clock period."""
+    time, decision, clock = (np.asarray(v, dtype=float) for v in (time, decision, clock))
+    if not (time.shape == decision.shape == clock.shape) or time.ndim != 1:
+        raise MeasureError("waveform columns differ in length")
+    high = clock > threshold
+    edges = time[np.flatnonzero(~high[:-1] & high[1:]) + 1]
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise MeasureError("fewer than two clock edges in the window")
+    period = np.median(np.diff(edges))
+    above = decision > threshold
+    changes = time[np.flatnonzero(above[:-1] != above[1:]) + 1]
+    delays = [changes[(changes > edge) & (changes < edge + period)] - edge for edge in edges]
+    delays = [d[0] for d in delays if d.size]
+    if not delays:
+        raise MeasureError("the decision never changes in the window")
+    return float(max(delays))
+
+
 def read_waveforms(path, names):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), by name."""
     try:

@@ -32,7 +32,8 @@ XCD3 vdd vss cap_cmim w=129e-6 l=129e-6 m=1
 XCD4 vdd vss cap_cmim w=129e-6 l=129e-6 m=1
 
 * estimated wire loads
-* Switch phases run past both resonators (about 400 um of wide metal); the rest are local.
+* Switch phases run past both resonators (about 400 um of wide metal); the rest are local. IF1 lies inside the
+* drawn input resonator and the OTA's inner nets inside the drawn OTA, so their extraction carries them.
 XWP1 p1 vss cparasitic C=50f
 XWP2 p2 vss cparasitic C=50f
 XWP3 p3 vss cparasitic C=50f
@@ -49,8 +50,6 @@ XWB1 db1 vss cparasitic C=15f
 XWB2 db2 vss cparasitic C=15f
 XWB3 db3 vss cparasitic C=15f
 XWB4 db4 vss cparasitic C=15f
-XWI1 if1p vss cparasitic C=15f
-XWI2 if1n vss cparasitic C=15f
 XWS1 sen1p vss cparasitic C=15f
 XWS2 sen1n vss cparasitic C=15f
 XWO1 if2p vss cparasitic C=15f

@@ -122,3 +122,27 @@ def test_interleave_order_and_gaps():
         interleave([paths[0], paths[1], paths[2], (paths[3][0] + 0.5, paths[3][1])], 0, 20, period)
     with pytest.raises(MeasureError):
         interleave(paths, 0, 40, period)
+
+
+def test_latest_change_finds_the_slowest_decision():
+    from model.measure import latest_change
+
+    t = np.arange(0, 40e-9, 10e-12)
+    clock = ((t % 6.667e-9) < 1.667e-9) * 1.2
+    delays = [0.5e-9, 1.9e-9, 0.7e-9, 1.1e-9, 0.6e-9]
+    decision = np.zeros_like(t)
+    level = 0.0
+    for k, delay in enumerate(delays):
+        level = 1.2 - level
+        decision[t >= k * 6.667e-9 + delay] = level
+    assert latest_change(t, decision, clock, 0.6, 0, 35e-9) == pytest.approx(1.9e-9, abs=20e-12)
+    assert latest_change(t, decision, clock, 0.6, 10e-9, 35e-9) == pytest.approx(1.1e-9, abs=20e-12)
+
+
+def test_latest_change_of_a_constant_decision_fails():
+    from model.measure import latest_change
+
+    t = np.arange(0, 40e-9, 10e-12)
+    clock = ((t % 6.667e-9) < 1.667e-9) * 1.2
+    with pytest.raises(MeasureError):
+        latest_change(t, np.zeros_like(t), clock, 0.6, 0, 35e-9)

@@ -115,3 +115,22 @@ recovered. The modulator bench now holds every path capacitor plate at VDD/2 whi
   loop; start-up takes 0.23 to 0.65 us.
 - The operating point of the cmfb bench's several instances failed at ss_cold. A 1 TOhm shunt on every node
   (`rshunt`) fixed it.
+
+## DAC enables late after the gating with run
+
+The first start-up change gated each DAC driver's enable with `run` (a NAND with the logic phase, then an
+inverter), next to enable devices six times wider than before. The enables then turned on 145 ps after the path
+switch and off 270 ps after it (tt, schematic), so a quarter of each DAC's charge landed in the next path's
+window (paths deck at tt, schematic: 23% of the DAC charge after its own window). The gating moved to the
+decision side, where timing does not matter: each stack's decision device now takes a NAND with `run` or a NOR
+with `clr`, so a clear turns both stacks off. The NMOS enables take the logic phase directly, the PMOS enables
+one inverter of it, and the clock generator's phase drivers were doubled for the larger load. The enables now
+follow the window within 20 to 60 ps (NMOS) and 60 to 100 ps (PMOS) at tt.
+
+## Symbols on one point in a label-style schematic
+
+The decision gates added to the input resonator were placed on the same coordinates as the clear switches, and
+xschem joined the labels that shared points. The netlist had each path's NAND pull-down on the capacitor plates
+(`XMGUNC1 c1p1 clr c1n1`), so one stack could never pull up, with no warning from xschem. It was found by reading
+the netlist before drawing the layout. The clear switches moved, and `tests/test_schematics.py` now fails on any
+two symbols or two different labels on one point.
