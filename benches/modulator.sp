@@ -9,9 +9,9 @@ Rsup vdd vddi 0.5
 * An ideal 10 uA source would lift the pin far above the ramping supply.
 Bbias vddi ibias i=10u*(1-exp(-max(v(vddi)-v(ibias),0)/0.05))
 
-* input, 151 MHz, -6 dBFS differential, 50 ohm each side, common mode following the supply
-Bsp sp 0 v=v(vdd)/2 + {vdd/4}*sin(2*pi*151e6*time)
-Bsn sn 0 v=v(vdd)/2 - {vdd/4}*sin(2*pi*151e6*time)
+* input, 151 MHz, -6 dBFS differential (half the peak a side), 50 ohm each side, common mode following the supply
+Bsp sp 0 v=v(vdd)/2 + {vdd*0.2505936}*sin(2*pi*151e6*time)
+Bsn sn 0 v=v(vdd)/2 - {vdd*0.2505936}*sin(2*pi*151e6*time)
 Rsp sp vinp 50
 Rsn sn vinn 50
 

@@ -32,6 +32,10 @@ Xsec if2p if2n c2p1 c2n1 c2p2 c2n2 c2p3 c2n3 c2p4 c2n4 p1 p2 p3 p4 ph1 ph2 ph3 p
 XWS1 sen1p 0 cparasitic C=15f
 XWS2 sen1n 0 cparasitic C=15f
 
+* The sequencer is here as the load it puts on ph1 and ph3 and on the decisions; the deck characterizes the
+* running loop, so the cells above take clr low and run high directly and the sequencer's outputs go nowhere.
+Xseq ph1 ph3 q1 qb1 q2 qb2 q3 qb3 q4 qb4 seq_clr seq_run vdd 0 sequencer
+
 * IF nodes and path capacitor plates held at mid-supply through meters
 * The IF meters read each DAC's charge per window, the plate meters each switch's charge.
 Vif1p if1p mid_hold 0

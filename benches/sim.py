@@ -48,13 +48,14 @@ def edit(deck, old, new):
 
 
 def stimulus(deck, args, vdd):
-    amplitude = vdd * 10 ** (args.dbfs / 20)
+    # each side carries half the differential peak; full scale is a differential peak of VDD
+    amplitude = vdd / 2 * 10 ** (args.dbfs / 20)
     if args.burst_dbfs is not None:
-        burst = vdd * 10 ** (args.burst_dbfs / 20)
+        burst = vdd / 2 * 10 ** (args.burst_dbfs / 20)
         stop = args.burst_start + args.burst_length
         amplitude = f"(time >= {args.burst_start:g} && time < {stop:g} ? {burst:g} : {amplitude:g})"
     for side, sign in (("sp", "+"), ("sn", "-")):
-        old = f"B{side} {side} 0 v=v(vdd)/2 {sign} {{vdd/4}}*sin(2*pi*151e6*time)"
+        old = f"B{side} {side} 0 v=v(vdd)/2 {sign} {{vdd*0.2505936}}*sin(2*pi*151e6*time)"
         deck = edit(deck, old, f"B{side} {side} 0 v=v(vdd)/2 {sign} {amplitude}*sin(2*pi*151e6*time)")
     deck = edit(deck, "pulse(0 {vdd} 50n ", f"pulse(0 {{vdd}} {args.clock_delay:g} ")
     deck = edit(deck, ".tran 50p 1.62u", f".tran 50p {args.stop:g}")
