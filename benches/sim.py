@@ -127,9 +127,12 @@ def main():
 
 def record(path, name, args, figures, png):
     command = " ".join(sys.argv[1:])
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
     lines = [f"# Run {name}", "",
-             f"Written by benches/sim.py ({command}). Whole modulator on transistors, the drawn cells from their",
-             "extraction with joined fingers, at the corner's nominal devices.", "",
+             f"Written by benches/sim.py ({command}) on the circuit of commit {commit}. Whole modulator on",
+             "transistors, the drawn cells from their extraction with joined fingers, at the corner's nominal devices.",
+             "",
              "| Figure | Value |", "|---|---|"]
     lines += [f"| {key} | {value:.4g} |" if isinstance(value, float) else f"| {key} | {value} |"
               for key, value in figures.items()]
