@@ -66,10 +66,11 @@ longrun: netlists merged
 	python3 benches/sim.py --corner $(CORNER) --name longrun_$(CORNER) --dbfs -3 --start 0.5e-6 --frames 600 \
 		--stop 4.52e-6 --reltol 1e-4 --record doc/runs
 
-# +3 dBFS for 0.2 us, then -6 dBFS; figures over the last 1 us
+# +3 dBFS for 0.2 us, then -6 dBFS; figures over the last 1 us, which starts after the slowest watchdog trip
+# (200 frames), its clear and the loop's settling
 overload: netlists merged
 	python3 benches/sim.py --corner ss_cold --name overload_ss_cold --burst-dbfs 3 --burst-start 0.6e-6 \
-		--burst-length 0.2e-6 --start 2.42e-6 --stop 3.44e-6 --record doc/runs
+		--burst-length 0.2e-6 --start 2.7e-6 --stop 3.72e-6 --record doc/runs
 
 # clock 1 us after the supply
 latestart: netlists merged
@@ -81,3 +82,8 @@ CORNER ?= tt
 .PHONY: fixtures
 fixtures: netlists
 	python3 benches/fixtures.py --corner $(CORNER)
+
+# each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.md
+.PHONY: crossed
+crossed: netlists merged
+	python3 benches/crossed.py

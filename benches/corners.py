@@ -11,20 +11,21 @@ CELLS = ["npf_input", "ota", "npf_second", "comparator", "clkgen", "sequencer"]
 DRAWN = ["npf_input", "ota"]
 
 
-def _corners():
-    limits = tomllib.loads((ROOT / "signoff/ifdsm.limits.toml").read_text())
-    return {corner["name"]: corner for corner in limits["corner"]}
+def _corners(path):
+    return {corner["name"]: corner for corner in tomllib.loads((ROOT / path).read_text())["corner"]}
 
 
-CORNERS = _corners()
+# the locked corners, then the crossings that only hand runs use
+CORNERS = _corners("signoff/ifdsm.limits.toml")
+CORNERS_CROSSED = _corners("benches/crossed_corners.toml")
 
 
 def vdd(corner):
-    return CORNERS[corner]["vdd"]
+    return (CORNERS | CORNERS_CROSSED)[corner]["vdd"]
 
 
 def header(corner):
-    entry = CORNERS[corner]
+    entry = (CORNERS | CORNERS_CROSSED)[corner]
     return "\n".join([
         f"* {corner}",
         f".lib {MODELS}/cornerMOSlv.lib mos_{entry['process']}",

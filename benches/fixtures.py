@@ -28,7 +28,7 @@ def run(deck, corner, workdir):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=corners.CORNERS)
+    parser.add_argument("--corner", default="tt", choices=[*corners.CORNERS, *corners.CORNERS_CROSSED])
     parser.add_argument("decks", nargs="*")
     args = parser.parse_args()
 

@@ -66,7 +66,7 @@ def stimulus(deck, args, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=corners.CORNERS)
+    parser.add_argument("--corner", default="tt", choices=[*corners.CORNERS, *corners.CORNERS_CROSSED])
     parser.add_argument("--name", default=None, help="run name; default: the corner")
     parser.add_argument("--out", default="build/sim")
     parser.add_argument("--dbfs", type=float, default=modulator.DBFS)
@@ -78,13 +78,14 @@ def main():
     parser.add_argument("--burst-dbfs", type=float, default=None)
     parser.add_argument("--burst-start", type=float, default=0.6e-6)
     parser.add_argument("--burst-length", type=float, default=0.2e-6)
+    parser.add_argument("--schematic", action="store_true", help="the drawn cells from their schematics")
     parser.add_argument("--png", default=None, help="spectrum plot; default: in the run folder")
     parser.add_argument("--record", default=None, help="folder for NAME.md and NAME.png, the run's record")
     args = parser.parse_args()
 
     name = args.name or args.corner
     workdir = ROOT / args.out / name
-    header, cells = corners.prepare(workdir, args.corner)
+    header, cells = corners.prepare(workdir, args.corner, drawn=not args.schematic)
     vdd = corners.vdd(args.corner)
     (workdir / "run.sp").write_text(stimulus(modulator.deck(header, cells), args, vdd))
 
@@ -131,7 +132,8 @@ def record(path, name, args, figures, png):
                             text=True).stdout.strip() or "unknown"
     lines = [f"# Run {name}", "",
              f"Written by benches/sim.py ({command}) on the circuit of commit {commit}. Whole modulator on",
-             "transistors, the drawn cells from their extraction with joined fingers, at the corner's nominal devices.",
+             ("transistors, every cell from its schematic" if args.schematic else
+              "transistors, the drawn cells from their extraction with joined fingers") + ", at the corner's nominal devices.",
              "",
              "| Figure | Value |", "|---|---|"]
     lines += [f"| {key} | {value:.4g} |" if isinstance(value, float) else f"| {key} | {value} |"

@@ -144,3 +144,71 @@ Second review
      - ``model_error_db`` is to be the magnitude of the dB difference, tested with the model 3 dB high and 3 dB
        low.
      - Not built yet: the model and its comparison in the modulator bench.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit met its tone gain, power, comparator offset and CMFB rows on schematics. Runs made
+against it found the cases below (numbered as in the plan's review). What was built for each is in the third
+column, and the last column names the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 10. The loop stays stuck after a path starts charged to the DAC level: a clock that starts after the
+       supply, or an input burst above full scale.
+     - serious
+     - A sequencer cell clears every C1 and C2 pair, turns every DAC stack off and holds the OTA's gates at
+       their bias for about 37 frames after the divider starts, and again when a watchdog sees one path's
+       decisions constant for 80 to 200 frames. No reset pin. The modulator bench starts from a supply ramp
+       with the clock 50 ns late and no initial conditions.
+     - Modulator bench at every corner (CI); ``make overload`` and ``make latestart CORNER=ss_cold``, recorded
+       in doc/runs/ (@OVERLOAD@).
+   * - 11. DAC1 weight mismatch gives an image near the limit untrimmed.
+     - serious
+     - Rf1 widened to 7 x 100.2 um rppd and the stacks six times wider at L = 0.26 um.
+     - Characterization deck, ``dac_image_dbc`` over 8 seeds at each corner (CI, project rows) and the drawn
+       cell's own row on its extraction (@DACIMAGE@).
+   * - 12. Up and down asymmetry of the driver stacks gives each path an offset and a residual at the IF.
+     - serious
+     - Stacks six times wider at L = 0.26 um.
+     - Characterization deck, ``dac_residual_dbc`` over 8 seeds at each corner (@DACRESIDUAL@).
+   * - 13. The AC-coupled OTA leaves an output offset that only DAC2 nulls.
+     - moderate
+     - No change for rows at -3 dBFS. The characterization deck prints the OTA's output offset with mismatch,
+       and the watchdog's threshold stays above the longest legal run.
+     - Characterization deck, ``ota_offset_mv`` (@OTAOFFSET@); the model is not built yet.
+   * - 14. Kelvin lag, switch resistance against the IF node's Thevenin resistance and the DAC charge that spills
+       into the next path are missing from the loop model.
+     - moderate
+     - The characterization deck prints the spill (``dac1_spill_pct_i``), the node capacitances and Ron; doc/design.md
+       gives Ron against the Thevenin resistance (36% on IF1, 37% on IF2 at ss_cold).
+     - The model is not built yet (pending list).
+   * - 15 to 17. DAC rotation serves every third window twice, and its multiplexer adds timing differences.
+     - critical
+     - Rotation was not built.
+     - None needed.
+   * - 18. The OTA-offset check used a DC-coupled OTA.
+     - serious
+     - Finding 13's entry.
+     - As finding 13.
+   * - 19. A comparator offset refers to the input divided by 8, so comparators dominate the residual from
+       switch charge, comparators and DAC2.
+     - moderate
+     - Budget -60 dBc. The comparator's input pair was enlarged for a smaller offset (@COMPARATOR@).
+     - Characterization deck, ``other_residual_dbc`` over 8 seeds at each corner (@OTHER@).
+   * - 20. The bench read d_i one window after its comparator's clock, before slow decisions settle.
+     - serious
+     - Every reader takes d_i at the rise of ph(i+3). The port table gives the valid window measured at
+       ss_cold.
+     - Modulator bench (``decision_latest_ns``), known-answer tests of the bench's reading.
+   * - 21. The transistors' in-band noise looked far above the ideal loop's, mostly from the simulator's
+       default tolerance.
+     - moderate (measurement)
+     - Noise figures run with reltol=1e-4.
+     - ``make longrun CORNER=tt`` and ``CORNER=ss_cold``, recorded in doc/runs/ (@LONGRUN@).

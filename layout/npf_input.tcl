@@ -3,8 +3,8 @@
 # Sizes (um)
 set rin_w 4.0
 set rin_l 61.36
-set rf_w 5.0
-set rf_l 71.5
+set rf_w 7.0
+set rf_l 100.2
 set c1_side 64.5
 set cg_side 25.8
 set dummy_depth 8.0
@@ -223,14 +223,16 @@ proc switch_group {i xg s} {
     drop -4.5 [list 1.0 [lindex $y_sense 0]]
     drop 4.5 [list 1.0 [lindex $y_sense 1]]
 
-    # gates: p_i over both pairs, clr on the middle switch
+    # gates: p_i on both pairs, a riser each, clr on the middle switch
+    # The p_i line stays off the clear switch, whose c1n strap would couple to it alone.
     rect m2 -9.56 2.025 -4.37 2.225
     rect m2 4.37 2.025 9.56 2.225
-    rect m3 -12.1 2.0 9.0 2.45
+    rect m3 -12.1 2.0 -4.37 2.45
+    rect m3 4.37 2.0 12.1 2.45
     crect via2 -8.0 2.125 0.2 0.2
     crect via2 8.0 2.125 0.2 0.2
-    set yp [lindex $y_p [expr {$i == 1 || $i == 4 ? 0 : 1}]]
-    drop -11.7 [list 2.225 $yp] 0.6
+    drop -11.7 [list 2.225 [lindex $y_p 0]] 0.6
+    drop 11.7 [list 2.225 [lindex $y_p 0]] 0.6
     vwire m2 0.0 2.1 [expr {$y_clr + 0.5}] 1.1
     crect via2 0.0 $y_clr 0.3 0.6
 
@@ -344,10 +346,46 @@ hwire m3 [lindex $y_sense 1] -$x_edge $x_edge 1.0
 foreach net [dict keys $bus_track] { hwire m3 [bus_y $net] -$x_bus $x_bus 1.0 }
 hwire m3 $y_clr -$x_edge $x_edge 1.0
 hwire m3 $y_vss [expr {-$frame_x - 1.5}] [expr {$frame_x + 1.5}] 1.5
+
+# Gate lines: the two lines of a side run to the axis, on the lower track over their own column and
+# on the upper one over the other, so every gate crosses the p and n risers of its own path and of
+# one neighbour alike. They swap tracks on Metal2 in the gap between the columns, clear of the risers.
+set x_gate_end [expr {[col_x 1] + 32.5}]
+set x_swap [expr {([col_x 0] + [col_x 1]) / 2.0}]
+lassign $y_p y_own y_other
+set y_under [expr {$y_own - 1.0}]
 foreach s {1 -1} {
     frame 0 0 $s
-    hwire m3 [lindex $y_p 0] -$x_edge [expr {[col_x 0] - 11.4}] 1.0
-    hwire m3 [lindex $y_p 1] -$x_edge [expr {[col_x 1] - 11.4}] 1.0
+
+    # outer path
+    hwire m3 $y_own -$x_edge [expr {$x_swap + 0.4}] 1.0
+    foreach y [list $y_own $y_other] { crect via2 $x_swap $y 0.3 0.3 }
+    vwire m2 $x_swap [expr {$y_own - 0.25}] [expr {$y_other + 0.25}] 0.5
+    hwire m3 $y_other [expr {$x_swap - 0.4}] $x_gate_end 1.0
+
+    # inner path, under the outer one
+    hwire m3 $y_other -$x_edge [expr {$x_swap - 0.7}] 1.0
+    crect via2 [expr {$x_swap - 1.0}] $y_other 0.3 0.3
+    vwire m2 [expr {$x_swap - 1.0}] [expr {$y_under - 0.25}] [expr {$y_other + 0.25}] 0.5
+    hwire m2 $y_under [expr {$x_swap - 1.25}] [expr {$x_swap + 1.25}] 0.5
+    vwire m2 [expr {$x_swap + 1.0}] [expr {$y_under - 0.25}] [expr {$y_own + 0.25}] 0.5
+    crect via2 [expr {$x_swap + 1.0}] $y_own 0.3 0.3
+    hwire m3 $y_own [expr {$x_swap + 0.7}] $x_gate_end 1.0
+}
+frame 0 0
+
+# vss shields 0.3 um from the bus: above the first pair, between the pairs of different paths and
+# under the last, so that every plate sees one shield and its partner and senn sees no plate. The
+# first one is thin and kept away from senn, whose load then stays close to that of senp.
+set shields [list [list [expr {$y_bus0 + 0.9}] 0.2]]
+foreach track {1.5 3.5 5.5 7.5} { lappend shields [list [expr {$y_bus0 - 2.0 * $track}] 0.4] }
+foreach shield $shields {
+    lassign $shield y width
+    hwire m3 $y [expr {-$frame_x - 1.5}] [expr {$frame_x + 1.5}] $width
+    foreach s {1 -1} {
+        rect m3 [expr {$s * ($frame_x - 2.0)}] [expr {$y - 0.5}] [expr {$s * ($frame_x + 1.5)}] [expr {$y + 0.5}]
+        crect via3 [expr {$s * $frame_x}] $y 2.4 0.6
+    }
 }
 frame 0 0
 pin senp m3 -$x_edge [expr {[lindex $y_sense 0] - 0.5}] [expr {-$x_edge + 1.0}] [expr {[lindex $y_sense 0] + 0.5}]
@@ -360,8 +398,8 @@ foreach name {p1 p2 p4 p3} y [concat $y_p $y_p] s {-1 -1 1 1} {
 # Resistor rows below the cap array
 set y_rin_track {-125.0 -127.5}
 set y_rf_tree {-131.0 -133.5 -136.0}
-set y_rf_top -158.5
 set rf_head [expr {$rf_half / 2.0}]
+set y_rf_top [expr {[lindex $y_rf_tree 2] - 4.625 - $rf_head}]
 set rin_head [expr {$rin_half / 2.0}]
 set y_rf_bottom [expr {$y_rf_top - $rf_half - 1.62}]
 set y_rf_ring [list [expr {$y_rf_bottom - $rf_head - 2.1}] [expr {[lindex $y_rf_tree 2] - 2.5}]]
@@ -410,7 +448,7 @@ hwire m3 [lindex $y_rf_tree 0] [expr {[rf_x 1.5] - 0.4}] [expr {[rf_x 7.5] + 0.4
 hwire m3 [lindex $y_rf_tree 1] [expr {[rf_x 3.5] - 0.4}] [expr {[rf_x 5.5] + 0.4}] 1.5
 
 # Rin: two series segments per resistor in one row, dummy pA nA nB pB dummy, joined at the bottom
-set rin_x0 -80.0
+set rin_x0 -90.0
 set y_rin -150.0
 set hw [expr {$rin_w / 2.0}]
 proc rin_x {k} { expr {$::rin_x0 + $k * $::rin_pitch} }

@@ -75,10 +75,10 @@ T {1 pF a plate holds the floating pair's common mode: without it the switches' 
 C {sg13g2_pr/cap_cmim.sym} 400 -80 0 0 {name=CGN1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -110 0 1 {name=l51 lab=c1n1}
 C {lab_pin.sym} 400 -50 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 80 0 0 {name=RFP1 w=5e-6 l=71.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 80 0 0 {name=RFP1 w=7e-6 l=100.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 50 0 1 {name=l53 lab=ifp}
 C {lab_pin.sym} 0 110 0 1 {name=l54 lab=fp1}
-C {sg13g2_pr/rppd.sym} 250 80 0 0 {name=RFN1 w=5e-6 l=71.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 80 0 0 {name=RFN1 w=7e-6 l=100.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 50 0 1 {name=l55 lab=ifn}
 C {lab_pin.sym} 250 110 0 1 {name=l56 lab=fn1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MDPU1 l=0.26u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -154,10 +154,10 @@ C {lab_pin.sym} 1000 -170 0 1 {name=l118 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1000 -80 0 0 {name=CGN2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -110 0 1 {name=l119 lab=c1n2}
 C {lab_pin.sym} 1000 -50 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 80 0 0 {name=RFP2 w=5e-6 l=71.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 80 0 0 {name=RFP2 w=7e-6 l=100.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 50 0 1 {name=l121 lab=ifp}
 C {lab_pin.sym} 600 110 0 1 {name=l122 lab=fp2}
-C {sg13g2_pr/rppd.sym} 850 80 0 0 {name=RFN2 w=5e-6 l=71.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 850 80 0 0 {name=RFN2 w=7e-6 l=100.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 50 0 1 {name=l123 lab=ifn}
 C {lab_pin.sym} 850 110 0 1 {name=l124 lab=fn2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MDPU2 l=0.26u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -233,10 +233,10 @@ C {lab_pin.sym} 1600 -170 0 1 {name=l186 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1600 -80 0 0 {name=CGN3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -110 0 1 {name=l187 lab=c1n3}
 C {lab_pin.sym} 1600 -50 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 80 0 0 {name=RFP3 w=5e-6 l=71.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 80 0 0 {name=RFP3 w=7e-6 l=100.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 50 0 1 {name=l189 lab=ifp}
 C {lab_pin.sym} 1200 110 0 1 {name=l190 lab=fp3}
-C {sg13g2_pr/rppd.sym} 1450 80 0 0 {name=RFN3 w=5e-6 l=71.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1450 80 0 0 {name=RFN3 w=7e-6 l=100.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 50 0 1 {name=l191 lab=ifn}
 C {lab_pin.sym} 1450 110 0 1 {name=l192 lab=fn3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 500 0 0 {name=MDPU3 l=0.26u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -312,10 +312,10 @@ C {lab_pin.sym} 2200 -170 0 1 {name=l254 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2200 -80 0 0 {name=CGN4 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -110 0 1 {name=l255 lab=c1n4}
 C {lab_pin.sym} 2200 -50 0 1 {name=l256 lab=vss}
-C {sg13g2_pr/rppd.sym} 1800 80 0 0 {name=RFP4 w=5e-6 l=71.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 80 0 0 {name=RFP4 w=7e-6 l=100.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 50 0 1 {name=l257 lab=ifp}
 C {lab_pin.sym} 1800 110 0 1 {name=l258 lab=fp4}
-C {sg13g2_pr/rppd.sym} 2050 80 0 0 {name=RFN4 w=5e-6 l=71.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2050 80 0 0 {name=RFN4 w=7e-6 l=100.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2050 50 0 1 {name=l259 lab=ifn}
 C {lab_pin.sym} 2050 110 0 1 {name=l260 lab=fn4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MDPU4 l=0.26u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -358,7 +358,7 @@ C {lab_pin.sym} 2070 770 0 1 {name=l297 lab=dn4}
 C {lab_pin.sym} 2030 800 0 0 {name=l298 lab=qbdd4}
 C {lab_pin.sym} 2070 830 0 1 {name=l299 lab=vss}
 C {lab_pin.sym} 2070 800 0 1 {name=l300 lab=vss}
-T {Rf1 = Rin x 0.962 less the stack: Rin also charges IF1 in the non-overlap. 5 um wide for matching} 30 70 0 0 0.2 0.2 {}
+T {Rf1 = Rin x 0.962 less the stack: Rin also charges IF1 in the non-overlap. 7 um wide because their mismatch sets the DAC1 image} 30 70 0 0 0.2 0.2 {}
 T {6x the first cut at L = 0.26 um: stack mismatch sets each path's offset} 50 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=MCL1 l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 1 {name=l1340 lab=c1p1}

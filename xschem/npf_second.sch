@@ -63,7 +63,7 @@ C {lab_pin.sym} 400 -50 0 1 {name=l44 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 80 0 0 {name=RFP1 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 50 0 1 {name=l45 lab=ifp}
 C {lab_pin.sym} 0 110 0 1 {name=l46 lab=fp1}
-T {Rf2 = Ro x 0.962 less driver Ron, 2 um wide, as Rf1} 30 70 0 0 0.2 0.2 {}
+T {Rf2 = Ro x 0.962 less driver Ron; 2 um is enough, DAC2 errors are divided by A1} 30 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 80 0 0 {name=RFN1 w=2e-6 l=52.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 50 0 1 {name=l47 lab=ifn}
 C {lab_pin.sym} 250 110 0 1 {name=l48 lab=fn1}

@@ -57,12 +57,24 @@ open row in signoff/pending.
 
 | Cell | View | Contents |
 |---|---|---|
-| npf_input | xschem/npf_input.sch | Rin pair; four paths of two NMOS switches (16/0.4 um), two Kelvin sense switches (4/0.4 um) to the OTA and a 13 pF C1 (floating pair plus 1 pF a plate to ground); per path an Rf1 pair from IF1 to tri-state drivers enabled on ph_i |
-| ota | xschem/ota.sch | cascoded class-AB inverter pair with AC-coupled gates, replica bias from ibias, CMFB through a resistive sense pair that also sets Ro |
-| npf_second | xschem/npf_second.sch | four paths of two NMOS switches (8/0.4 um) and a 6.7 pF C2 (floating pair plus 0.5 pF a plate to ground); Rf2 pairs and drivers as in npf_input |
+| npf_input | xschem/npf_input.sch, layout/npf_input.tcl | Rin pair; four paths of two NMOS switches (16/0.4 um), two Kelvin sense switches (4/0.4 um) to the OTA, a 13 pF C1 (floating pair plus 1 pF a plate to ground) and a clear switch; per path an Rf1 pair (rppd 7 x 100.2 um) from IF1 to tri-state drivers enabled on ph_i, their decisions gated by run and clr |
+| ota | xschem/ota.sch, layout/ota.tcl | cascoded class-AB inverter pair with AC-coupled gates, replica bias from ibias, CMFB through a resistive sense pair that also sets Ro; hold switches that tie the gates to their bias during a clear |
+| npf_second | xschem/npf_second.sch | four paths of two NMOS switches (8/0.4 um), a 6.7 pF C2 (floating pair plus 0.5 pF a plate to ground) and a clear switch; Rf2 pairs and drivers as in npf_input |
 | comparator | xschem/comparator.sch | StrongARM with long-channel NMOS inputs and a NAND SR latch |
-| clkgen | xschem/clkgen.sch | clock buffer, two-flop Johnson divider, NOR phase gates, switch and logic phase drivers |
-| ifdsm | spice/ifdsm.spice | top level: the blocks, supply decoupling and wire loads |
+| clkgen | xschem/clkgen.sch | clock buffer, two-flop divider, window gates and switch and logic phase drivers |
+| sequencer | xschem/sequencer.sch | power-on and clock-run timer, overload watchdog (two timers a path), non-overlapping clr and run |
+| ifdsm | spice/ifdsm.spice | top level: the blocks and supply decoupling |
+
+The drawn cells are checked by `signoff run signoff/npf_input.toml` and `signoff/ota.toml` (DRC, LVS, extraction
+and a row each on the extracted netlist). Every modulator run simulates them from that extraction with the
+fingers of each transistor joined again (`make merged`).
+
+| Drawn cell | Outline | Area |
+|---|---|---|
+| npf_input | 309.2 x 417.1 um | 128,967 um2 |
+| ota | 77 x 117 um | 9,021 um2 |
+
+![Input resonator layout](doc/layout_npf_input.png)
 
 ## Ports
 

@@ -51,6 +51,27 @@ Rin charges the IF node during the non-overlap too, and that charge passes to th
 only while it is enabled. Rf is therefore Rin (or Ro) times 0.962, the typical enabled share of a window, less the
 driver's typical stack resistance (439 Ohm for DAC1 and 895 Ohm for DAC2 at tt, 100 mV across).
 
+### Matching
+
+The four paths must have equal DAC1 weights and equal DAC1 offsets untrimmed, because a weight difference that
+alternates between paths folds the tone onto its image and an offset difference puts a tone at the IF. Both come
+from mismatch: the weight mostly from the two Rf1 resistors of a path, the offset from the up and down stacks of
+its drivers. The first cut (Rf1 2 x 26 um, stacks at L = 0.13 um) gave an image of -53.4 dBc at the worst of 8
+seeds, against a budget of -62 dBc. We sized for matching rather than trimming or rotating the drivers. The stacks
+are six times wider at L = 0.26 um (PMOS 48 um, NMOS 24 um a stack), which brings their resistance down to about a
+tenth of Rf1. Rf1 is rppd 7 um by 100.2 um (two series halves), which should bring one resistor's sigma from the
+540 ppm measured at 5 um to about 385 ppm. The cost is IF1 capacitance, because rppd puts about 0.09 fF/um2 of half
+its area on each end, and the junctions of the wider stacks on the drivers' floating ends, whose charge spills into
+the next window (about 21% of a window's DAC1 charge in the characterization deck).
+
+### Gating
+
+A driver's enables are ph_i itself on the NMOS side and its inverse on the PMOS side, so the DAC window follows the
+clock generator's edge with one gate at most. The decision enters through a NAND with run (pull-up side) and a NOR
+with clr (pull-down side), so during a clear both stacks are off whatever the decision. Putting run and clr in the
+decision path and not in the enables keeps the enable timing identical on all paths. A first version gated the
+enables with run and delayed them by two gates, which made the DAC windows late against the path windows.
+
 ## Path capacitors
 
 Each path capacitor is a floating pair of cap_cmim halves in anti-parallel, so that both plates see the same
@@ -65,7 +86,12 @@ grounded capacitance, so the differential capacitance stays at 13 pF and 6.7 pF.
 The resonator switches are NMOS only, because at ss_cold the PMOS half of a gate at mid-supply is off. At
 L = 0.4 um their threshold is lower than at minimum length, which gives the most conductance for the gate area
 at 0.54 V of drive. The IF1 switches (16/0.4 um) measure 715 Ohm and the IF2 switches (8/0.4 um) 1432 Ohm at
-ss_cold, 18% of the resistor on their node (switch_ron fixture at ss_cold, schematic).
+ss_cold (switch_ron fixture at ss_cold, schematic). That is 18% of the resistor on their node, but the node sees
+its resistors in parallel: against IF1's Thevenin resistance (Rin in parallel with Rf1 and its driver, about
+2.0 kOhm) the switch is 36%, and against IF2's (Ro in parallel with Rf2 and its driver, about 3.9 kOhm) 37%. The
+plan's 20% budget is not met. The switch's resistance is in series with the capacitor in every window's
+exponential, so it lowers each window's charge by the same factor on all paths; the tone gain rows hold at every
+corner, and the model carries Ron in both resonators.
 
 ## OTA
 
@@ -79,23 +105,118 @@ held by a path, 33 fF at the output and 0.53 mW at tt (ota fixture, schematic).
 
 ## Comparator
 
-Each comparator is a StrongARM latch with a 13/0.6 um NMOS input pair, followed by two inverters a side and a NAND
-SR latch. The inverters keep the latch's held state off the StrongARM's output nodes, where it gave about 1 mV of
-hysteresis. A 1 mV input decides in 0.53 ns at tt and 0.92 ns at ss_cold (comparator_timing fixture, schematic).
+Each comparator is a StrongARM latch with a 22/0.66 um NMOS input pair in four fingers a side, followed by two
+inverters a side and a NAND SR latch. The inverters keep the latch's held state off the StrongARM's output nodes,
+where it gave about 1 mV of hysteresis. The pair's 14.5 um2 gives about 1 mV of threshold sigma a device, and its
+shared drains keep the internal nodes light. At ff_hot the pair amplifies only about four times before the latch
+regenerates, so the latch NMOS is 4.5/0.3 um in two fingers, and each latch PMOS is two separate 1/0.25 um devices
+so that their draws average. The first inverter's PMOS is half the NMOS width, because the deeper common-mode sag
+of the larger pair at ff_hot could otherwise trip the losing side.
+
+A comparator's offset refers to the input divided by 8 (4/A1, both resonators leaky with a DC gain of one half),
+and it is the largest share of the IF residual. The offset sigma is well inside the specification's 8 mV, but the
+team's target of 1.5 mV is not reached at tt and ff_hot. Reaching it at ff_hot would take a pair of about 25 to
+30 um2 and about 70 uW at tt.
+
+| Corner | Offset sigma, 30 seeds | Decision, 1 mV input | Power |
+|---|---|---|---|
+| tt | 1.75 mV | 0.52 ns | 41 uW |
+| ss_cold | 1.55 mV | 0.89 ns | 27 uW |
+| ff_hot | 1.90 mV | 0.40 ns | 60 uW |
+
+Offsets are from the comparator bench (schematic mismatch), decision time and power from the comparator_timing
+fixture (schematic).
 
 ## Clock generator
 
-Two C2MOS master-slave flops form the Johnson divider. NOR gates decode the four states and close every window
-through the same pin, with the inputs of the ph2 and ph4 gates swapped. Each window opens only after the previous
-phase's closing edge has passed an RC and an inverter into the same NAND pin of every phase, so the non-overlap is
-equal for all four windows. With the real switch loads the fixture gives 70 ps of non-overlap, 43 ps edges, an
-alternating window-center component below 0.001 ps and 0.71 mW at tt (clkgen fixture, schematic). The drivers
-were sized for switches twice the present width, so they have margin to give back.
+The divider is a two-flop Johnson counter. Its four states all lie in the count, so it needs no reset and settles
+into the sequence from any state, including a clock that starts 1 us after the supply. Each window closes on the
+rising clock edge that its own gated clock (ckb) passes to the closing gate gn. The next window opens when that gn,
+delayed by an rppd RC, turns on the y pull-down. Because every window opens from the gate that closed the one
+before, the delays of the clock buffer, the gated clocks and gn drop out of the alternating component of the window
+centres, which then depends only on the pull-down and opening delays of each phase. The RC sets most of the
+non-overlap. ph is driven from the same y and gn nodes as p, so it lags p by at most 47 ps and the DAC enables follow
+the path windows. Matched devices are split into separate instances, because the kit draws a length error for each
+instance and the copies average it.
+
+| Figure (clkgen fixture, schematic) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Alternating window-centre component, worst of 8 seeds | 0.23 ps | 0.43 ps | 0.18 ps |
+| Same on ph | 0.28 ps | 0.55 ps | 0.19 ps |
+| Window width spread, worst of 8 seeds | 5.5 ps | 9.7 ps | 4.1 ps |
+| Non-overlap | 62 to 65 ps | 86 to 90 ps | 46 to 48 ps |
+| p edge, 10 to 90% | 55 ps | 69 ps | 49 ps |
+| Supply power with the switch loads | 0.99 mW | 0.75 mW | 1.30 mW |
+
+The first divider closed every window through NOR gates of the decoded state, and the mismatch of its small gates
+gave 1.84 ps of alternating centre and 83 ps of width spread at ss_cold. The present cell misses its own targets of
+0.35 ps and 6 ps only at ss_cold. There gn rises in about 150 ps and turns threshold mismatch into timing, and the
+p pull-down is the largest single share (0.22 ps sigma). A faster gn, paid for by savings in the decode logic
+(97 uW) and the clock buffers (87 uW), is the next step.
+
+## Start-up and overload
+
+A path whose capacitor starts charged to the DAC level can hold the loop stuck for good at ss_cold, and both a
+clock that starts after the supply and an input burst above full scale leave paths in that state. The sequencer
+therefore clears the loop itself, with no reset pin. While its clr output is high, every C1 and C2 pair is shorted
+(MCL in both resonators), every DAC stack is off through the decision gates, and the OTA's gates are held at their
+bias (its hold switches tie gnp and gnn to ibias and gpp and gpn to the CMFB's node), so the coupling capacitors
+lose the stuck level as well. run is clr's non-overlapping complement, and it is low while clr is high.
+
+The start-up timer is a 16 x 16 um MIM capacitor from the hold node to vdd, so hold rises with the supply and clr
+is asserted from the first moment. A 3.6 x 3.6 um capacitor, switched to hold on ph1 and to ground on ph3, takes
+about 5% of the hold voltage each frame, so the divider must run for about 37 frames before hold crosses the
+Schmitt trigger's lower threshold and clr falls. A long-channel PMOS leaks 0.1 to 0.3 uA into hold, which is
+nothing against the switched capacitor while the clock runs and raises hold within a few microseconds when it
+stops. The order of supply and clock therefore does not matter: without a clock clr stays high, and the count
+starts with the first frames.
+
+The watchdog has two timers a path, one for ones and one for zeros. Each is a 16 x 16 um capacitor to vdd that a
+decision of the other value refills within one frame and a capacitor 180 times smaller drains a little each frame.
+A path whose decisions stay the same for 80 to 200 frames (the spread is the corners') lets its timer fall to
+vdd/2, where a flag PMOS matched to the threshold reference fills the hold node in a few nanoseconds, and the clear
+runs for the same 37 frames as at power-up. The ideal loop at full scale with the worst OTA offset has runs of
+about 30 frames, so no legal input trips it. During a clear every timer pair is tied together so that the loop
+restarts with both timers half spent and not full.
+
+| Sequencer figure (fixture, ss_cold, nominal) | Value |
+|---|---|
+| Frames from the first clock edge to run | 37 |
+| Frames of constant decisions to a trip | 157 |
+| Frames of clear after a trip | 37.5 |
+| Trips with a legal decision pattern | 0 |
+| Supply power | 2 uW |
 
 ## Node capacitance
 
-The node fixture gives 123 fF a side on IF1, 124 fF on the OTA's sense node and 129 fF on IF2 at tt (schematic,
-every path open). On IF2 this is Cnode*Rside/tau = 0.62, three times the plan's budget, because the four Rf2 ends,
-the four switch drains and the OTA's cascoded output all sit there. The whole modulator still meets its tone gain
-at every corner, but its effect on the quantization noise waits for the model, and the node stands in the pending
-list.
+An IF node's capacitance holds the previous path's voltage when the next switch closes, and the charge it moves
+compares with what the resistors move in a window as Cnode times the node's Thevenin resistance over tau. The
+characterization deck measures each node with the drawn cells extracted: IF1 carries 605 fF a side (355 fF on the
+schematic), the OTA's sense node 225 fF and IF2 141 fF at tt (run paths at tt, seed 1). Against Rin in parallel
+with Rf1 (about 2.0 kOhm) IF1's ratio is 0.71, and against Ro in parallel with Rf2 (about 3.9 kOhm) IF2's is 0.33;
+the plan budgets 0.2 on both. On IF1 the wide Rf1 ends (four a side), the path switches' drains and the routing
+across the common-centroid array add up. The whole modulator meets its tone gain at every corner with them, but
+their cost in quantization noise needs the model, so the node stands in the pending list.
+
+## Layout
+
+The input resonator with its DACs and the OTA are drawn in Magic Tcl (layout/), checked by the sign-off's DRC and
+LVS, and simulated in the modulator from their capacitance extraction with each transistor's fingers joined again
+(layout/merge_fingers.py), which cuts their device count by three.
+
+| Cell | Outline | Area |
+|---|---|---|
+| npf_input | 309.2 x 417.1 um | 128,967 um2 |
+| ota | 77 x 117 um | 9,021 um2 |
+
+The four paths of the input resonator sit in common centroid about both axes, with the P side mirrored onto the N
+side. Each Rf1 is two series halves of 50.1 um in one column. The two gate lines of a side run over both of its
+columns, each on the lower track over its own column, and swap tracks on Metal2 in the gap between the columns, so
+every p_i crosses the plate risers of its own path and of one neighbour in the same way. Thin vss shields separate
+senn from the plate bus and separate the bus pairs of different paths, so every plate track sees its partner and
+one shield. The four gate lines now carry equal wiring loads within 0.5 fF (26 fF each). Some asymmetry is left:
+senp couples 8.0 fF to ifn against 3.2 fF for senn, and the plates of paths 2 and 3 meet at the axis (4.5 fF).
+
+![Input resonator layout](layout_npf_input.png)
+![OTA layout](layout_ota.png)
+

@@ -134,3 +134,47 @@ xschem joined the labels that shared points. The netlist had each path's NAND pu
 (`XMGUNC1 c1p1 clr c1n1`), so one stack could never pull up, with no warning from xschem. It was found by reading
 the netlist before drawing the layout. The clear switches moved, and `tests/test_schematics.py` now fails on any
 two symbols or two different labels on one point.
+
+## Hand-run stimulus at twice the level asked for
+
+benches/sim.py set each side's amplitude to VDD times 10^(dBFS/20), which is the differential peak, so every
+hand run was 6 dB hotter than its name (a -6 dBFS run was at 0 dBFS) while the CI bench's own deck was right. The
+first whole-modulator runs with the sequencer were made that way and were discarded. Each side now carries half
+the differential peak, and the deck's -6 dBFS amplitude is written out exactly (0.2506 VDD a side).
+
+## IF1 capacitance on the drawn input resonator
+
+The extraction of the drawn input resonator put 605 fF a side on IF1 against 355 fF on the schematic, because
+IF1 runs across the whole common-centroid array to reach four Rf1 ends, four path switches and Rin. The tone gain
+still holds at every corner, but the node ratio is about 0.7 against the plan's 0.2. The routing cannot get much
+shorter with four paths in common centroid, so the node stays in the pending list for the model to price.
+
+## Rf1 length scaled from the wrong ratio
+
+The first length for the 7 um wide Rf1 was 96.3 um, which came out 3.8% below the 5 um by 71.5 um resistor at
+every corner. The contact heads are only a few ohms, so the length must scale almost exactly with the width.
+Rf1 is 7 um by 100.2 um, within 0.09% of the earlier value at every resistor corner (ngspice operating point on
+the kit's rppd).
+
+## Shield that loaded one side
+
+A vss shield drawn between senp and the IF1 tree row of the input resonator added 22 fF to ifn alone and about
+35 fF to each sense line. It was replaced by one thin shield above the first bus track, which removes senn's
+coupling to c1p1 and keeps senp, senn and IF1 within 3 fF of their earlier loads.
+
+## Comparator with a larger input pair
+
+With the input pair enlarged for offset, the latch outputs sagged further before they separated, and at ff_hot a
+0.2 mV input fully tripped the losing side, so q and qb were both high for part of the window. A first inverter
+whose PMOS is half the NMOS width fixed it. A pair built from four separate single-finger devices stopped the
+offset bench with "Timestep too small" in 1 to 4 of 30 samples; one four-finger device a side ran all 90 samples
+with the same sigma and less drain capacitance.
+
+## Window timing set by small gates
+
+The first clock generator closed every window through NOR gates of the decoded divider state. With fixed-seed
+mismatch its window centres alternated by up to 1.84 ps and its widths spread by up to 83 ps at ss_cold, which put
+the image from timing at -48 dBc against a budget of -62 dBc. The windows now close on gated clock edges and open
+from the gate that closed the previous window, with matched devices split into separate instances. A version that
+drove ph from single transistors left 1.1 ps of alternating error on ph; four copies of each brought it to 0.28 ps
+at tt. At ss_cold the slow edge of the closing gate still leaves 0.43 ps and 9.7 ps.
