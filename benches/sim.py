@@ -64,6 +64,12 @@ def stimulus(deck, args, vdd):
     return deck
 
 
+def describe():
+    """The commit the run simulates, taken when it starts."""
+    return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip() or "unknown"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=[*corners.CORNERS, *corners.CORNERS_CROSSED])
@@ -82,6 +88,7 @@ def main():
     parser.add_argument("--png", default=None, help="spectrum plot; default: in the run folder")
     parser.add_argument("--record", default=None, help="folder for NAME.md and NAME.png, the run's record")
     args = parser.parse_args()
+    commit = describe()
 
     name = args.name or args.corner
     workdir = ROOT / args.out / name
@@ -123,13 +130,11 @@ def main():
     plot(stream, png, f"run {name}: {args.corner}, {args.dbfs:g} dBFS, {stream.size} samples (transistors)")
     print(f"spectrum: {png}")
     if args.record:
-        record(ROOT / args.record / f"{name}.md", name, args, figures, png)
+        record(ROOT / args.record / f"{name}.md", name, args, figures, png, commit)
 
 
-def record(path, name, args, figures, png):
+def record(path, name, args, figures, png, commit):
     command = " ".join(sys.argv[1:])
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
     lines = [f"# Run {name}", "",
              f"Written by benches/sim.py ({command}) on the circuit of commit {commit}. Whole modulator on",
              ("transistors, every cell from its schematic" if args.schematic else

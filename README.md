@@ -18,7 +18,8 @@ interleaved, so the input resistors, the OTA and its bias are common to every pa
                    +--/\/\--< DAC1,i                             +--/\/\--< DAC2,i              |
                        Rf1  (tri-state, on ph i)                      Rf2                       v
                                                                           d_i --> both DACs of path i
- clk 600 MHz --> two-flop Johnson divider --> NOR phase gates --> p1..p4 (switches), ph1..ph4 (logic)
+ clk 600 MHz --> two-flop Johnson divider --> gated closing edges --> p1..p4 (switches), ph1..ph4 (logic)
+ sequencer: clears C1, C2 and the OTA's gates and holds the DACs off at power-up, with no clock, and on overload
 ```
 
 The bitstream is `Dout[4k+i-1] = d_i[k]`.
@@ -83,7 +84,7 @@ fingers of each transistor joined again (`make merged`).
 | vinp, vinn | input | differential IF input, common mode VDD/2, 4 kOhm into each pin |
 | clk | input | 600 MHz CMOS clock; only rising edges are used |
 | ibias | input | 10 uA bias current into the pin |
-| d1 to d4 | output | latched path decisions; d_i changes within 1 ns after ph(i+1) rises |
+| d1 to d4 | output | latched path decisions; d_i settles at most @DLATEST@ ns after ph(i+1) rises (ss_cold) and holds until ph(i+1) rises again, so read it at the rise of ph(i+3) |
 | ph1 to ph4 | output | buffered phases for the test mode and for capture |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -91,24 +92,29 @@ Full scale (0 dBFS) is a differential sine of peak VDD, because the DACs switch 
 
 ## Where each row is measured
 
-| Row of the specification | Bench | Cell it measures |
+| Row | Bench | Cell it measures |
 |---|---|---|
-| Tone gain against the ideal signal transfer, typical and every corner | benches/modulator.py with benches/modulator.sp | spice/ifdsm.spice, every block |
-| Power at typical | benches/modulator.py | spice/ifdsm.spice, every block |
+| Tone gain against the ideal signal transfer, typical and every corner; paths active; power at typical | benches/modulator.py with benches/modulator.sp | spice/ifdsm.spice, every block |
 | Comparator offset sigma | benches/comparator.sp | xschem/comparator.sch |
-| CMFB phase margin | benches/cmfb.sp | xschem/ota.sch, loaded by xschem/npf_second.sch |
-| Peak SNDR, image, model agreement | not built yet (see signoff/pending) | |
+| CMFB phase margin | benches/cmfb.sp | xschem/ota.sch (drawn, layout/ota.tcl), loaded by xschem/npf_second.sch |
+| Path matching terms (project rows dac_image, dac_residual, other_residual, timing_image) | benches/paths.sp with benches/paths.py | every block, one fixture around each |
+| Tone gain and paths with mismatch (project rows stf_mismatch, paths_active_mismatch) | benches/modulator.py | spice/ifdsm.spice, every block |
+| DAC1 image on the drawn cell (signoff/npf_input.toml) | benches/npf_input.sp | xschem/npf_input.sch, drawn in layout/npf_input.tcl |
+| Peak SNDR, image, model agreement, test mode, flow | not built yet (see signoff/pending) | |
 
 ## Use
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Python 3 with numpy, scipy and
-matplotlib, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` is signed off;
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice, xschem, Magic, Python 3 with numpy, scipy and
+matplotlib, the klayout module in `PYTHON_EXE`, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` is signed off;
 SIGNOFF OPEN means that every failure is on the pending list (`signoff/pending`).
 
 | Command | What it does |
 |---|---|
+| `make test` | what CI runs (`.ci/run` calls it): netlists, layouts, extraction, the unit tests, then `signoff run` on every configuration in signoff/ |
 | `make sim` | whole modulator at typical: prints the tone gain and power and writes build/sim/tt/spectrum.png, showing ngspice's progress |
-| `make test` | what CI runs: netlists from the schematics, the unit tests, then `signoff run signoff/ifdsm.toml` |
+| `make overload`, `make latestart CORNER=ss_cold` | +3 dBFS burst, and a clock 1 us after the supply, recorded in doc/runs/ |
+| `make longrun CORNER=tt` | 2400 samples at -3 dBFS with reltol=1e-4, recorded in doc/runs/ (about six hours a corner here) |
+| `make crossed` | each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.md |
 | `make fixtures CORNER=ss_cold` | block fixtures at one corner, recorded in doc/fixtures/ |
 | `python3 -m model.ideal` | ideal signal transfer and SQNR of the nominal loop |
 
