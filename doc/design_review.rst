@@ -167,22 +167,23 @@ column, and the last column names the run that covers it now.
        their bias for about 37 frames after the divider starts, and again when a watchdog sees one path's
        decisions constant for 80 to 200 frames. No reset pin. The modulator bench starts from a supply ramp
        with the clock 50 ns late and no initial conditions.
-     - Modulator bench at every corner (CI); ``make overload`` and ``make latestart CORNER=ss_cold``, recorded
-       in doc/runs/ (@OVERLOAD@).
+     - Modulator bench from power-up at every corner (CI): tt and ff_hot meet their rows, while ss_cold falls
+       into a limit cycle after the clear, which is open. Late clock at tt: run latestart_tt in doc/runs/
+       (+0.56 dB, four paths). @OVERLOAD@ The records at ss_cold are not made (pending list).
    * - 11. DAC1 weight mismatch gives an image near the limit untrimmed.
      - serious
      - Rf1 widened to 7 x 100.2 um rppd and the stacks six times wider at L = 0.26 um.
      - Characterization deck, ``dac_image_dbc`` over 8 seeds at each corner (CI, project rows) and the drawn
-       cell's own row on its extraction (@DACIMAGE@).
+       cell's own row on its extraction (worst of 8 seeds -68.0, -68.1 and -67.9 dBc at tt, ss_cold and ff_hot in the CI run; the drawn cell's own row -81.9 dBc).
    * - 12. Up and down asymmetry of the driver stacks gives each path an offset and a residual at the IF.
      - serious
      - Stacks six times wider at L = 0.26 um.
-     - Characterization deck, ``dac_residual_dbc`` over 8 seeds at each corner (@DACRESIDUAL@).
+     - Characterization deck, ``dac_residual_dbc`` over 8 seeds at each corner (worst of 8 seeds -73.9, -75.5 and -71.6 dBc).
    * - 13. The AC-coupled OTA leaves an output offset that only DAC2 nulls.
      - moderate
      - No change for rows at -3 dBFS. The characterization deck prints the OTA's output offset with mismatch,
        and the watchdog's threshold stays above the longest legal run.
-     - Characterization deck, ``ota_offset_mv`` (@OTAOFFSET@); the model is not built yet.
+     - Characterization deck, ``ota_offset_mv`` (largest of 8 seeds 179, 208 and 141 mV at tt, ss_cold and ff_hot); the model is not built yet.
    * - 14. Kelvin lag, switch resistance against the IF node's Thevenin resistance and the DAC charge that spills
        into the next path are missing from the loop model.
      - moderate
@@ -200,8 +201,8 @@ column, and the last column names the run that covers it now.
    * - 19. A comparator offset refers to the input divided by 8, so comparators dominate the residual from
        switch charge, comparators and DAC2.
      - moderate
-     - Budget -60 dBc. The comparator's input pair was enlarged for a smaller offset (@COMPARATOR@).
-     - Characterization deck, ``other_residual_dbc`` over 8 seeds at each corner (@OTHER@).
+     - Budget -60 dBc. The comparator's input pair was enlarged for a smaller offset (offset sigma 1.75, 1.55 and 1.90 mV over 30 seeds at tt, ss_cold and ff_hot, from 2.77, 2.52 and 3.22 mV).
+     - Characterization deck, ``other_residual_dbc`` over 8 seeds at each corner (worst of 8 seeds -64.1, -68.7 and -62.4 dBc).
    * - 20. The bench read d_i one window after its comparator's clock, before slow decisions settle.
      - serious
      - Every reader takes d_i at the rise of ph(i+3). The port table gives the valid window measured at
@@ -211,4 +212,4 @@ column, and the last column names the run that covers it now.
        default tolerance.
      - moderate (measurement)
      - Noise figures run with reltol=1e-4.
-     - ``make longrun CORNER=tt`` and ``CORNER=ss_cold``, recorded in doc/runs/ (@LONGRUN@).
+     - ``make longrun CORNER=tt`` and ``CORNER=ss_cold``, recorded in doc/runs/ (not run: the records reached 0.24 us of 4.52 us in 20 minutes here, about six hours a corner, and stand in the pending list).

@@ -26,33 +26,49 @@ The bitstream is `Dout[4k+i-1] = d_i[k]`.
 
 ## Results
 
-Every figure below names the run that made it. "Transistors" means the schematic netlists of every block in one
-ngspice transient, with estimated wire loads.
+The design is not signed off. CI ends in SIGNOFF OPEN for the modulator and SIGNOFF PASS for the drawn input
+resonator and OTA: the tone gain at ss_cold, the image from timing, the model rows and the test mode stand in
+signoff/pending with their reasons. At ss_cold the loop falls into a large-signal
+limit cycle after its start-up clear, whose cause is still open (doc/failures.md, "Limit cycle at the slow corner").
 
-All figures are from the schematics with estimated wire loads; nothing is drawn or extracted yet. The
-modulator rows come from `make sim` at each corner (`benches/sim.py`, the same deck and measurement as the
-modulator bench; runs sim_g of this design), the block rows from `signoff sim` on the comparator and cmfb benches.
+Every figure below names the run that made it. The modulator and paths rows are from a `.ci/run` on a clean clone
+of commit 59df605 (`signoff run signoff/ifdsm.toml`), with the input resonator and the OTA simulated from their
+extracted layouts and every other block from its schematic. Mismatch rows use the fixed seeds 1 to N. That run
+ended in SIGNOFF FAIL for ifdsm, because the two tone-gain rows that miss at ss_cold were not yet in the pending
+list; they were added from its figures, and nothing in the circuits has changed since.
 
-| Row of the specification | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Tone gain against the ideal signal transfer (-6 dBFS at 151 MHz) | within 1 dB at tt, 1.5 dB at every corner | +0.21 dB | +0.21 dB | +0.00 dB | transistors, whole modulator |
-| Paths whose decisions toggle | 4 | 4 | 4 | 4 | transistors, whole modulator |
-| Supply power, clock generator included | at most 3 mW at tt | 1.76 mW | 1.36 mW | 2.27 mW | transistors, whole modulator |
-| Comparator offset sigma, 30 fixed-seed samples | at most 8 mV | 2.77 mV | 2.52 mV | 3.22 mV | schematic mismatch |
-| CMFB phase margin, worse of one path on and all off | at least 55 deg | 77.0 deg | 74.5 deg | 81.5 deg | transistors |
-| Peak SNDR and image (model) | 54 dB, -55 dBc | not built | | | see signoff/pending |
-| Model against transistors | 1 dB | not built | | | see signoff/pending |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Tone gain against the ideal signal transfer (-6 dBFS at 151 MHz) | within 1 dB at tt, 1.5 dB at every corner | +0.68 dB | +2.88 dB (missed) | +0.22 dB |
+| Paths whose decisions toggle | 4 | 4 | 4 | 4 |
+| Supply power, clock generator included | at most 3 mW at tt | 2.33 mW | 1.64 mW | 2.99 mW |
+| Latest decision after its comparator's clock | read at ph(i+3), 3.33 ns | 0.85 ns | 2.19 ns | 0.57 ns |
+| Comparator offset sigma, 30 seeds | at most 8 mV | 1.75 mV | 1.55 mV | 1.90 mV |
+| CMFB phase margin, worse of one path on and all off (drawn OTA) | at least 55 deg | 72.6 deg | 70.4 deg | 74.4 deg |
+| Tone gain with mismatch, seeds 1 and 2 (project row) | within 1.5 dB | +0.82, +0.67 dB | +4.04, +2.56 dB (missed) | +0.44, +0.21 dB |
+| Paths active with mismatch, seeds 1 and 2 (project row) | 4 | 4, 4 | 4, 4 | 4, 4 |
+| Image from the DAC1 weights, worst of 8 seeds (project row) | at most -62 dBc | -68.0 dBc | -68.1 dBc | -67.9 dBc |
+| IF residual from the DAC1 offsets, worst of 8 (project row) | at most -66 dBc | -73.9 dBc | -75.5 dBc | -71.6 dBc |
+| IF residual from switch charge, comparators and DAC2, worst of 8 (project row) | at most -60 dBc | -64.1 dBc | -68.7 dBc | -62.4 dBc |
+| Image from window and enable timing, worst of 8 (project row) | at most -62 dBc | -60.0 dBc (missed) | -59.0 dBc (missed) | -62.7 dBc |
+| OTA output offset, largest of 8 seeds | none | 179 mV | 208 mV | 141 mV |
+| Peak SNDR and image (model) | 54 dB, -55 dBc | not built | | |
+| Model against transistors | 1 dB | not built | | |
 
 The ideal signal transfer is -1.42 dB (`python3 -m model.ideal`, model), most of it the window's averaging of the
-IF over a quarter cycle. The ideal loop's SQNR at -3 dBFS is 72.2 dB. A whole-modulator corner takes 18 to 22
-minutes of one ngspice thread on this machine (1.52 us of transient). The spectrum below is the tt run's 600
-output samples (doc/spectrum_tt.png, transistors); the notch at the IF is visible even in so short a record.
+IF over a quarter cycle, and the ideal loop's SQNR at -3 dBFS is 72.2 dB. A whole-modulator corner takes 25 to 45
+minutes of one ngspice thread on this machine (1.62 us of transient from power-up).
 
-![Output spectrum at tt, 600 samples, transistors](doc/spectrum_tt.png)
+The spectra below are runs seq_tt and seq_ss_cold (`benches/sim.py`, 600 output samples after 0.6 us, commit
+6852704: the sequencer in place, with the earlier clock generator, comparator and 5 um Rf1). At tt the notch at the
+IF is visible even in so short a record. At ss_cold it is gone, because the loop is in its limit cycle.
 
-Block fixtures (`make fixtures CORNER=...`, schematic) are recorded in doc/fixtures/. A `.ci/run` on a clean
-clone of this design printed the same modulator, comparator and cmfb figures and ended in SIGNOFF OPEN, with every
-open row in signoff/pending.
+![Output spectrum at tt, run seq_tt](doc/spectrum_tt.png)
+![Output spectrum at ss_cold, run seq_ss_cold](doc/spectrum_ss_cold.png)
+
+The crossed corners run so far are in doc/crossed_corners.md. Block fixtures (`make fixtures CORNER=...`,
+schematic) are recorded in doc/fixtures/ from the first circuit and were not rerun on this one. The 2400-sample
+records, the overload record at ss_cold and the late-clock record at ss_cold have not been made (signoff/pending).
 
 ## Blocks
 
@@ -84,7 +100,7 @@ fingers of each transistor joined again (`make merged`).
 | vinp, vinn | input | differential IF input, common mode VDD/2, 4 kOhm into each pin |
 | clk | input | 600 MHz CMOS clock; only rising edges are used |
 | ibias | input | 10 uA bias current into the pin |
-| d1 to d4 | output | latched path decisions; d_i settles at most @DLATEST@ ns after ph(i+1) rises (ss_cold) and holds until ph(i+1) rises again, so read it at the rise of ph(i+3) |
+| d1 to d4 | output | latched path decisions; d_i settles at most 2.19 ns after ph(i+1) rises (ss_cold) and holds until ph(i+1) rises again, so read it at the rise of ph(i+3) |
 | ph1 to ph4 | output | buffered phases for the test mode and for capture |
 | vdd, vss | supply | 1.08 to 1.32 V |
 

@@ -179,7 +179,7 @@ runs for the same 37 frames as at power-up. The ideal loop at full scale with th
 about 30 frames, so no legal input trips it. During a clear every timer pair is tied together so that the loop
 restarts with both timers half spent and not full.
 
-| Sequencer figure (fixture, ss_cold, nominal) | Value |
+| Sequencer figure (sequencer fixture at ss_cold, nominal, schematic, run with the earlier clock generator) | Value |
 |---|---|
 | Frames from the first clock edge to run | 37 |
 | Frames of constant decisions to a trip | 157 |
@@ -191,12 +191,12 @@ restarts with both timers half spent and not full.
 
 An IF node's capacitance holds the previous path's voltage when the next switch closes, and the charge it moves
 compares with what the resistors move in a window as Cnode times the node's Thevenin resistance over tau. The
-characterization deck measures each node with the drawn cells extracted: IF1 carries 605 fF a side (355 fF on the
-schematic), the OTA's sense node 225 fF and IF2 141 fF at tt (run paths at tt, seed 1). Against Rin in parallel
-with Rf1 (about 2.0 kOhm) IF1's ratio is 0.71, and against Ro in parallel with Rf2 (about 3.9 kOhm) IF2's is 0.33;
-the plan budgets 0.2 on both. On IF1 the wide Rf1 ends (four a side), the path switches' drains and the routing
-across the common-centroid array add up. The whole modulator meets its tone gain at every corner with them, but
-their cost in quantization noise needs the model, so the node stands in the pending list.
+characterization deck measures each node with the drawn cells extracted (CI run of the paths bench, 8 seeds at each
+corner): IF1 carries 688 to 692 fF a side, the OTA's sense node 198 to 216 fF and IF2 135 to 140 fF. Against Rin in
+parallel with Rf1 (about 2.0 kOhm) IF1's ratio is 0.83, and against Ro in parallel with Rf2 (about 3.9 kOhm) IF2's
+is 0.32. The plan budgets 0.2 on both. On IF1 the wide Rf1 ends (four a side, about 31 fF each), the path switches'
+drains and the routing across the common-centroid array add up. The whole modulator meets its tone gain at tt and
+ff_hot with them, but their cost in quantization noise needs the model, so the node stands in the pending list.
 
 ## Layout
 

@@ -145,9 +145,10 @@ the differential peak, and the deck's -6 dBFS amplitude is written out exactly (
 ## IF1 capacitance on the drawn input resonator
 
 The extraction of the drawn input resonator put 605 fF a side on IF1 against 355 fF on the schematic, because
-IF1 runs across the whole common-centroid array to reach four Rf1 ends, four path switches and Rin. The tone gain
-still holds at every corner, but the node ratio is about 0.7 against the plan's 0.2. The routing cannot get much
-shorter with four paths in common centroid, so the node stays in the pending list for the model to price.
+IF1 runs across the whole common-centroid array to reach four Rf1 ends, four path switches and Rin. With Rf1
+widened to 7 um it is 690 fF. The tone gain still holds at tt and ff_hot, but the node ratio is about 0.8 against
+the plan's 0.2. The routing cannot get much shorter with four paths in common centroid, so the node stays in the
+pending list for the model to price.
 
 ## Rf1 length scaled from the wrong ratio
 
@@ -178,3 +179,25 @@ the image from timing at -48 dBc against a budget of -62 dBc. The windows now cl
 from the gate that closed the previous window, with matched devices split into separate instances. A version that
 drove ph from single transistors left 1.1 ps of alternating error on ph; four copies of each brought it to 0.28 ps
 at tt. At ss_cold the slow edge of the closing gate still leaves 0.43 ps and 9.7 ps.
+
+## OTA hold switches off at ss_cold
+
+During a clear the OTA's gates are meant to be tied to their bias, by one NMOS (gate clr) on the NMOS gates and one
+PMOS (gate run) on the PMOS gates. At ss_cold neither conducts: the NMOS gates sit near 0.67 V and the PMOS gates
+near 0.4 to 0.6 V, so each switch has less than a threshold of drive. A schematic run at ss_cold showed the PMOS
+gates left near 0.6 V after the clock started, the OTA's outputs and IF2 pulled to ground for the whole clear, and
+the CMFB pulling them back only through the 240 kOhm bias resistors. Transmission gates (the other device added,
+gate run on the NMOS gates and clr on the PMOS gates) held IF2 at 0.52 V by the end of the clear in the same run.
+The drawn OTA does not have them yet, so the fix stands in the pending list.
+
+## Limit cycle at the slow corner
+
+From its power-up, the whole modulator at ss_cold falls into a large-signal limit cycle: every path holds the same
+decision for 10 to 40 frames, IF2 swings 0.4 to 0.7 V differential and its common mode wanders between 0.1 and
+0.6 V, and the comparators' inputs drop to 0.2 V, where their NMOS pairs barely conduct. It happens on the
+schematic and on the extracted cells, with smaller DAC1 stacks, with stronger decision gates and with the OTA's
+hold fixed, and it persists to 2 us. tt and ff_hot run normally, and the ideal loop with the measured DAC spill
+and a clamp on the second integrator does not do it. The ideal loop already drives IF2 to 0.74 V differential at
+1.08 V, and the OTA compresses by 13% at 40 mV of input at ss_cold, so the OTA's swing, the comparators' input
+common mode at ss_cold and the decisions that resolve after the comparator's clock falls are the candidates. The
+cause is not settled, and the row stands in the pending list.
