@@ -73,7 +73,8 @@ def main():
                         worst = max(found) if "max" in row else min(found)
                     figures[(row["name"], corner)] = worst
         for row in rows:
-            limit = " to ".join(str(row[key]) for key in ("min", "max") if key in row)
+            limit = " and ".join(f"{word} {row[key]}" for key, word in (("min", "at least"), ("max", "at most"))
+                                 if key in row)
             cells = []
             for corner in crossings:
                 value = figures[(row["name"], corner)]

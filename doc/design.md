@@ -179,6 +179,10 @@ runs for the same 37 frames as at power-up. The ideal loop at full scale with th
 about 30 frames, so no legal input trips it. During a clear every timer pair is tied together so that the loop
 restarts with both timers half spent and not full.
 
+At tt the whole modulator starts with the clock 1.05 us after the supply and meets its tone gain (run latestart_tt
+in doc/runs/). At ss_cold the loop does not yet settle after the clear and falls into a limit cycle, whose cause is
+open (doc/failures.md, "Limit cycle at the slow corner").
+
 | Sequencer figure (sequencer fixture at ss_cold, nominal, schematic, run with the earlier clock generator) | Value |
 |---|---|
 | Frames from the first clock edge to run | 37 |
