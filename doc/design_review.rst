@@ -169,7 +169,8 @@ column, and the last column names the run that covers it now.
        with the clock 50 ns late and no initial conditions.
      - Modulator bench from power-up at every corner (CI): tt and ff_hot meet their rows, while ss_cold falls
        into a limit cycle after the clear, which is open. Late clock at tt: run latestart_tt in doc/runs/
-       (+0.56 dB, four paths). @OVERLOAD@ The records at ss_cold are not made (pending list).
+       (+0.56 dB, four paths). Overload at tt: run overload_tt (+3 dBFS for 0.2 us, then -6 dBFS), +0.65 dB and four paths over
+       the last 1 us. The records at ss_cold are not made (pending list).
    * - 11. DAC1 weight mismatch gives an image near the limit untrimmed.
      - serious
      - Rf1 widened to 7 x 100.2 um rppd and the stacks six times wider at L = 0.26 um.

@@ -60,15 +60,19 @@ IF over a quarter cycle, and the ideal loop's SQNR at -3 dBFS is 72.2 dB. A whol
 minutes of one ngspice thread on this machine (1.62 us of transient from power-up).
 
 The spectra below are runs seq_tt and seq_ss_cold (`benches/sim.py`, 600 output samples after 0.6 us, commit
-6852704: the sequencer in place, with the earlier clock generator, comparator and 5 um Rf1). At tt the notch at the
+e19d534: the sequencer in place, with the earlier clock generator, comparator and 5 um Rf1). At tt the notch at the
 IF is visible even in so short a record. At ss_cold it is gone, because the loop is in its limit cycle.
 
 ![Output spectrum at tt, run seq_tt](doc/spectrum_tt.png)
 ![Output spectrum at ss_cold, run seq_ss_cold](doc/spectrum_ss_cold.png)
 
 The crossed corners run so far are in doc/crossed_corners.md. Block fixtures (`make fixtures CORNER=...`,
-schematic) are recorded in doc/fixtures/ from the first circuit and were not rerun on this one. The 2400-sample
-records, the overload record at ss_cold and the late-clock record at ss_cold have not been made (signoff/pending).
+schematic) are recorded in doc/fixtures/ from the first circuit and were not rerun on this one. At tt the
+late-clock record (run latestart_tt, clock 1.05 us after the supply) gave +0.56 dB of tone gain error and four
+active paths, and the overload record (run overload_tt, +3 dBFS for 0.2 us, then -6 dBFS) +0.65 dB and four paths
+over its last 1 us (doc/runs/). Both were started on commit b383025, whose circuits are those of the CI run, and
+their records name the commit at the time each was written, when only documents had changed. The
+2400-sample records and the overload and late-clock records at ss_cold have not been made (signoff/pending).
 
 ## Blocks
 

@@ -180,7 +180,8 @@ about 30 frames, so no legal input trips it. During a clear every timer pair is 
 restarts with both timers half spent and not full.
 
 At tt the whole modulator starts with the clock 1.05 us after the supply and meets its tone gain (run latestart_tt
-in doc/runs/). At ss_cold the loop does not yet settle after the clear and falls into a limit cycle, whose cause is
+in doc/runs/), and after a +3 dBFS burst of 0.2 us it is back within 0.65 dB of the ideal tone gain with four
+active paths over the last 1 us of a 3.72 us record (run overload_tt). At ss_cold the loop does not yet settle after the clear and falls into a limit cycle, whose cause is
 open (doc/failures.md, "Limit cycle at the slow corner").
 
 | Sequencer figure (sequencer fixture at ss_cold, nominal, schematic, run with the earlier clock generator) | Value |
