@@ -1,6 +1,6 @@
 # Crossed corners
 
-Written by benches/crossed.py (`make crossed`) on the circuit of commit d4b4fec, by hand and not
+Written by benches/crossed.py (`make crossed`) on the circuit of commit 1620559, by hand and not
 in CI. Each bench ran once with `signoff sim benches/crossed_corners.toml BENCH`; a row with samples shows
 its worst sample, or the sigma where the row asks for one (then one run a corner).
 
@@ -11,3 +11,4 @@ its worst sample, or the sigma where the row asks for one (then one run a corner
 | clkgen | clkgen_nonoverlap_min (ps) | at least 40 | 86.48 | 47.13 | 59.45 | 73 | 54.41 | 74.11 | 57.45 | 80.51 | 52.49 |
 | clkgen | clkgen_nonoverlap_max (ps) | at most 100 | 87.32 | 47.2 | 59.74 | 73.53 | 54.62 | 74.52 | 57.63 | 81.26 | 52.62 |
 | clkgen | clkgen_edges (ps) | at most 80 | 77.48 | 38.98 | 59.4 | 55.95 | 49.98 | 61.88 | 58.36 | 65.87 | 49.72 |
+| npf_input | dac_image (dBc) | at most -62 | -66.65 | -67.72 | -67.68 | -66.7 | -67.91 | -68.31 | -68.17 | -68.03 | -67.8 |
