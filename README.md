@@ -26,9 +26,9 @@ The bitstream is `Dout[4k+i-1] = d_i[k]`.
 
 ## Results
 
-The design is not signed off. CI ends in SIGNOFF OPEN for the modulator and SIGNOFF PASS for the drawn input
-resonator and OTA: the tone gain at ss_cold, the image from timing, the model rows and the test mode stand in
-signoff/pending with their reasons. At ss_cold the loop falls into a large-signal
+The design is not signed off. The drawn input resonator and OTA end in SIGNOFF PASS. The modulator's
+configuration fails the tone gain at ss_cold, the image from timing, the model rows and the test mode, which stand
+in signoff/pending with their reasons, so it ends in SIGNOFF OPEN. At ss_cold the loop falls into a large-signal
 limit cycle after its start-up clear, whose cause is still open (doc/failures.md, "Limit cycle at the slow corner").
 
 Every figure below names the run that made it. The modulator and paths rows are from a `.ci/run` on a clean clone
