@@ -174,7 +174,7 @@ proc bottom_tab {u} {
 set y_if {-5.5 -8.0 -10.5 -13.0}
 set y_sense {-15.0 -17.0}
 set y_bus0 -19.5
-set y_p {5.0 7.0}
+set y_p {4.5 7.0}
 set y_clr 9.0
 set y_vss 11.0
 set plate_half [expr {$c1_side / 2.0 + 0.6}]
@@ -350,10 +350,13 @@ hwire m3 $y_vss [expr {-$frame_x - 1.5}] [expr {$frame_x + 1.5}] 1.5
 # Gate lines: the two lines of a side run to the axis, on the lower track over their own column and
 # on the upper one over the other, so every gate crosses the p and n risers of its own path and of
 # one neighbour alike. They swap tracks on Metal2 in the gap between the columns, clear of the risers.
+# A vss shield runs between the two tracks. Without it, the closing edges of paths 1 and 3 alone
+# were followed by a coupled opening edge, which shifted their windows against those of 2 and 4.
+# The swap is then the only place where the two lines still meet, so its jogs are kept 2 um apart.
 set x_gate_end [expr {[col_x 1] + 32.5}]
 set x_swap [expr {([col_x 0] + [col_x 1]) / 2.0}]
 lassign $y_p y_own y_other
-set y_under [expr {$y_own - 1.0}]
+set y_under [expr {$y_own - 2.0}]
 foreach s {1 -1} {
     frame 0 0 $s
 
@@ -364,15 +367,23 @@ foreach s {1 -1} {
     hwire m3 $y_other [expr {$x_swap - 0.4}] $x_gate_end 1.0
 
     # inner path, under the outer one
-    hwire m3 $y_other -$x_edge [expr {$x_swap - 0.7}] 1.0
-    crect via2 [expr {$x_swap - 1.0}] $y_other 0.3 0.3
-    vwire m2 [expr {$x_swap - 1.0}] [expr {$y_under - 0.25}] [expr {$y_other + 0.25}] 0.5
-    hwire m2 $y_under [expr {$x_swap - 1.25}] [expr {$x_swap + 1.25}] 0.5
-    vwire m2 [expr {$x_swap + 1.0}] [expr {$y_under - 0.25}] [expr {$y_own + 0.25}] 0.5
-    crect via2 [expr {$x_swap + 1.0}] $y_own 0.3 0.3
-    hwire m3 $y_own [expr {$x_swap + 0.7}] $x_gate_end 1.0
+    hwire m3 $y_other -$x_edge [expr {$x_swap - 1.7}] 1.0
+    crect via2 [expr {$x_swap - 2.0}] $y_other 0.3 0.3
+    vwire m2 [expr {$x_swap - 2.0}] [expr {$y_under - 0.25}] [expr {$y_other + 0.25}] 0.5
+    hwire m2 $y_under [expr {$x_swap - 2.25}] [expr {$x_swap + 2.25}] 0.5
+    vwire m2 [expr {$x_swap + 2.0}] [expr {$y_under - 0.25}] [expr {$y_own + 0.25}] 0.5
+    crect via2 [expr {$x_swap + 2.0}] $y_own 0.3 0.3
+    hwire m3 $y_own [expr {$x_swap + 1.7}] $x_gate_end 1.0
 }
 frame 0 0
+
+# shield between the tracks, tied to the Metal4 frame
+set y_gate_shield [expr {($y_own + $y_other) / 2.0}]
+hwire m3 $y_gate_shield [expr {-$frame_x - 1.5}] [expr {$frame_x + 1.5}] 0.5
+foreach s {1 -1} {
+    rect m3 [expr {$s * ($frame_x - 2.0)}] [expr {$y_gate_shield - 0.5}] [expr {$s * ($frame_x + 1.5)}] [expr {$y_gate_shield + 0.5}]
+    crect via3 [expr {$s * $frame_x}] $y_gate_shield 2.4 0.6
+}
 
 # vss shields 0.3 um from the bus: above the first pair, between the pairs of different paths and
 # under the last, so that every plate sees one shield and its partner and senn sees no plate. The

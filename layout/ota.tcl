@@ -8,6 +8,8 @@ set size(MPP)  {pmos 24 0.13 20}
 set size(MPCP) {pmos 18 0.13 20}
 set size(MHNP) {nmos 1 0.13 1}
 set size(MHPP) {pmos 2 0.13 1}
+set size(MHNP2) {pmos 2 0.13 1}
+set size(MHPP2) {nmos 1 0.13 1}
 set size(MRN)  {nmos 0.9 0.13 1}
 set size(MRNC) {nmos 0.6 0.13 1}
 set size(MBS)  {nmos 0.45 0.13 1}
@@ -24,13 +26,13 @@ set size(ME1)  {nmos 16 0.5 4}
 set size(ML1)  {pmos 0.8 0.13 1}
 set size(MLC1) {pmos 0.6 0.13 1}
 set size(MX1)  {pmos 0.4 0.13 1}
-foreach {left right} {MNP MNN MNCP MNCN MPP MPN MPCP MPCN MHNP MHNN MHPP MHPN ME1 ME2 ML1 ML2 MLC1 MLC2 MX1 MX2} {
+foreach {left right} {MNP MNN MNCP MNCN MPP MPN MPCP MPCN MHNP MHNN MHPP MHPN MHNP2 MHNN2 MHPP2 MHPN2 ME1 ME2 ML1 ML2 MLC1 MLC2 MX1 MX2} {
     set size($right) $size($left)
 }
 
 # resistors: type, width, length (um); long ones are split into equal straight segments in series
 set size(RNP) {rhigh 0.5 88}
-set size(RPP) {rhigh 0.5 88}
+set size(RPP) {rhigh 0.5 24}
 set size(RSP) {rppd 0.5 21}
 set size(RCP) {rppd 0.5 190}
 set size(RRT) {rhigh 0.5 88}
@@ -39,6 +41,7 @@ foreach {left right} {RNP RNN RPP RPN RSP RSN RCP RCN RRT RRB} {
 }
 set segments(rhigh) 4
 foreach name {RSP RSN} {set segments($name) 1}
+foreach name {RPP RPN} {set segments($name) 2}
 foreach name {RCP RCN} {set segments($name) 8}
 
 # MIM capacitors: width, length (um)
@@ -235,6 +238,8 @@ load ota
 # floorplan (um): x = 0 is the mirror axis
 set x_main   25.5
 set x_hold   34.0
+set x_hold_in  31.6
+set x_hold_out 35.7
 set x_cmfb    2.5
 set x_cross   5.0
 set y_p1     -3.0
@@ -326,6 +331,27 @@ foreach {side sign flip} {P -1 0 N 1 1} {
     hwire m2 [lindex $hold_cmi 1] [contact_x MHP$side 1] [lindex $hold_cmi 0]
     set hold_gn [list [contact_x MHN$side 0] [sd MHN$side D up]]
     set hold_bias [list [contact_x MHN$side 1] [sd MHN$side S down]]
+    set run [gate MHP$side top $inner]
+    set clr [gate MHN$side top $outer]
+
+    # PMOS half of the gn hold, inboard in the PMOS row
+    # Its drain bus takes the height of the gn jump of MHN, so that both jumps share one metal4 wire.
+    set pmos_hold MHN${side}2
+    mos $pmos_hold [expr {$sign*$x_hold_in}] $y_p2 $flip
+    hwire m1 [lindex $run 1] [expr {$sign*$x_hold_in}] [lindex $run 0] 0.16
+    set hold_gn2 [list [contact_x $pmos_hold 0] [sd $pmos_hold D down [lindex $hold_gn 1]]]
+    sd $pmos_hold S down [lindex $hold_bias 1]
+    hwire m2 [lindex $hold_bias 1] [contact_x $pmos_hold 1] [lindex $hold_bias 0]
+
+    # NMOS half of the gp hold, outboard in the NMOS row
+    # The gn jump already runs at the upper bus height, so the drain bus goes below and meets the gp column
+    # through a via2.
+    set nmos_hold MHP${side}2
+    mos $nmos_hold [expr {$sign*$x_hold_out}] $y_n1 $flip
+    hwire m1 [lindex $clr 1] [expr {$sign*$x_hold_out}] [lindex $clr 0] 0.16
+    sd $nmos_hold S up [lindex $hold_cmi 1]
+    hwire m2 [lindex $hold_cmi 1] [contact_x $nmos_hold 1] [contact_x MHP$side 1]
+    set y_gp2 [sd $nmos_hold D down]
 
     # gates: input pair outward to the cap columns, cascodes inward to the bias
     set xgp [expr {$sign*$x_gp}]
@@ -334,8 +360,11 @@ foreach {side sign flip} {P -1 0 N 1 1} {
     jump [gate MN$side bottom $outer] $xgn
     jump $hold_gp $xgp
     jump $hold_gn $xgn
+    jump $hold_gn2 $xgn
+    hwire m2 $y_gp2 [contact_x $nmos_hold 0] $xgp
+    via 2 $xgp $y_gp2
     foreach {net pin} [list vcp [gate MPC$side bottom $inner] vcn [gate MNC$side top $inner 1.3] \
-                           run [gate MHP$side top $inner] clr [gate MHN$side top $outer] \
+                           run $run clr $clr \
                            ibias $hold_bias cmi $hold_cmi] {
         drop $pin $track($net)
         set span($net) [expr {abs([lindex $pin 0])}]

@@ -16,8 +16,8 @@ T {260k, input corner 0.6 MHz, light load on IF1} 840 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=RNP w=0.5e-6 l=88e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l5 lab=gnp}
 C {lab_pin.sym} 800 30 0 1 {name=l6 lab=ibias}
-T {260k, with CPP the CMFB dominant pole} 1240 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RPP w=0.5e-6 l=88e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {70k, with CPP a 105 ns pole, fast enough for the start-up and DAC2 common-mode steps} 1240 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=RPP w=0.5e-6 l=24e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l7 lab=gpp}
 C {lab_pin.sym} 1200 30 0 1 {name=l8 lab=cmi}
 T {20 replica units, 200 uA; fT near 20 GHz keeps Cin low} 1640 -80 0 0 0.2 0.2 {}
@@ -60,8 +60,8 @@ T {260k, input corner 0.6 MHz, light load on IF1} 2040 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2000 300 0 0 {name=RNN w=0.5e-6 l=88e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 270 0 1 {name=l31 lab=gnn}
 C {lab_pin.sym} 2000 330 0 1 {name=l32 lab=ibias}
-T {260k, with CPN the CMFB dominant pole} 40 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=RPN w=0.5e-6 l=88e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {70k, with CPN a 105 ns pole, fast enough for the start-up and DAC2 common-mode steps} 40 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=RPN w=0.5e-6 l=24e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 1 {name=l33 lab=gpn}
 C {lab_pin.sym} 0 630 0 1 {name=l34 lab=cmi}
 T {20 replica units, 200 uA; fT near 20 GHz keeps Cin low} 440 520 0 0 0.2 0.2 {}
@@ -264,3 +264,27 @@ C {lab_pin.sym} 1220 2270 0 1 {name=l1154 lab=cmi}
 C {lab_pin.sym} 1180 2300 0 0 {name=l1155 lab=run}
 C {lab_pin.sym} 1220 2330 0 1 {name=l1156 lab=gpn}
 C {lab_pin.sym} 1220 2300 0 1 {name=l1157 lab=vdd}
+T {2u PMOS half, gnp sits near 0.67 V at ss_cold} 1640 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2300 0 0 {name=MHNP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2270 0 1 {name=l1158 lab=ibias}
+C {lab_pin.sym} 1580 2300 0 0 {name=l1159 lab=run}
+C {lab_pin.sym} 1620 2330 0 1 {name=l1160 lab=gnp}
+C {lab_pin.sym} 1620 2300 0 1 {name=l1161 lab=vdd}
+T {2u PMOS half, gnn sits near 0.67 V at ss_cold} 2040 2220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2300 0 0 {name=MHNN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2270 0 1 {name=l1162 lab=ibias}
+C {lab_pin.sym} 1980 2300 0 0 {name=l1163 lab=run}
+C {lab_pin.sym} 2020 2330 0 1 {name=l1164 lab=gnn}
+C {lab_pin.sym} 2020 2300 0 1 {name=l1165 lab=vdd}
+T {1u NMOS half, gpp sits near 0.4 V at ss_cold} 40 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=MHPP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l1166 lab=gpp}
+C {lab_pin.sym} -20 2600 0 0 {name=l1167 lab=clr}
+C {lab_pin.sym} 20 2630 0 1 {name=l1168 lab=cmi}
+C {lab_pin.sym} 20 2600 0 1 {name=l1169 lab=vss}
+T {1u NMOS half, gpn sits near 0.4 V at ss_cold} 440 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2600 0 0 {name=MHPN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2570 0 1 {name=l1170 lab=gpn}
+C {lab_pin.sym} 380 2600 0 0 {name=l1171 lab=clr}
+C {lab_pin.sym} 420 2630 0 1 {name=l1172 lab=cmi}
+C {lab_pin.sym} 420 2600 0 1 {name=l1173 lab=vss}

@@ -96,12 +96,26 @@ corner, and the model carries Ron in both resonators.
 ## OTA
 
 The OTA is a cascoded class-AB inverter pair per side. The input reaches the NMOS and PMOS gates through
-cap_cmim coupling capacitors (1 and 1.5 pF), and each gate is biased through 240 kOhm of rhigh: the NMOS gates from
-a cascoded replica of one input finger fed by ibias, the PMOS gates from the CMFB. A 10.8 kOhm rppd pair between
+cap_cmim coupling capacitors (1 and 1.5 pF), and each gate is biased through rhigh: the NMOS gates through 260 kOhm
+from a cascoded replica of one input finger fed by ibias, the PMOS gates through 70 kOhm from the CMFB. A 10.8 kOhm
+rppd pair between
 the outputs senses the common mode and, with the cascoded devices' own resistance, sets Ro. The cascodes keep the
 Miller capacitance at the input near twice Cgd whatever the load. It inverts, so the top level crosses its outputs
 over to IF2. The fixture gives gm = 4.06 mS, Ro = 7.9 kOhm and A1 = 32 a side, 79 fF at the input with the output
 held by a path, 33 fF at the output and 0.53 mW at tt (ota fixture, schematic).
+
+The PMOS gates' resistor and coupling capacitor form the common-mode loop's dominant pole, 105 ns with 70 kOhm.
+The CMFB amplifier is fast and goes to its rail on every common-mode kick, so a slower pole integrates each kick
+into a gate offset that takes hundreds of nanoseconds to unwind. With 260 kOhm the output common mode swung by 0.2
+to 0.3 V at ss_cold, far enough down for the comparators to stop resolving (doc/failures.md, "Limit cycle at the
+slow corner"). A faster pole costs phase margin on the drawn OTA: 33 kOhm gave 52 deg at ff_hot, 70 kOhm gives 75,
+79 and 67 deg at tt, ss_cold and ff_hot (signoff run of signoff/ota.toml, extracted). The NMOS gates' 260 kOhm is
+in no loop and stays, for the lighter load on IF1.
+
+During a clear each gate is held at its bias by a transmission gate. At ss_cold the NMOS gates sit near 0.67 V and
+the PMOS gates near 0.4 V, where a single NMOS or PMOS switch has almost no overdrive, so each hold has a 2 um PMOS
+(gate run) beside its 1 um NMOS on the NMOS gates and a 1 um NMOS (gate clr) beside its 2 um PMOS on the PMOS
+gates.
 
 ## Comparator
 
@@ -181,8 +195,11 @@ restarts with both timers half spent and not full.
 
 At tt the whole modulator starts with the clock 1.05 us after the supply and meets its tone gain (run latestart_tt
 in doc/runs/), and after a +3 dBFS burst of 0.2 us it is back within 0.65 dB of the ideal tone gain with four
-active paths over the last 1 us of a 3.72 us record (run overload_tt). At ss_cold the loop does not yet settle after the clear and falls into a limit cycle, whose cause is
-open (doc/failures.md, "Limit cycle at the slow corner").
+active paths over the last 1 us of a 3.72 us record (run overload_tt). Both records predate the OTA's common-mode fix. At
+ss_cold the loop used to fall into a limit cycle after the clear (doc/failures.md, "Limit cycle at the slow
+corner"). With the faster common-mode pole it settles, and the modulator bench gives +1.41 dB of tone gain error
+with four active paths (run r3_ss_cold, extracted cells), +1.39 and +1.40 dB with mismatch seeds 1 and 2
+(signoff sim of the modulator bench).
 
 | Sequencer figure (sequencer fixture at ss_cold, nominal, schematic, run with the earlier clock generator) | Value |
 |---|---|
@@ -219,7 +236,11 @@ side. Each Rf1 is two series halves of 50.1 um in one column. The two gate lines
 columns, each on the lower track over its own column, and swap tracks on Metal2 in the gap between the columns, so
 every p_i crosses the plate risers of its own path and of one neighbour in the same way. Thin vss shields separate
 senn from the plate bus and separate the bus pairs of different paths, so every plate track sees its partner and
-one shield. The four gate lines now carry equal wiring loads within 0.5 fF (26 fF each). Some asymmetry is left:
+one shield. A 0.5 um vss shield also runs between the two gate tracks of each side. Without it p1 coupled to p2
+and p3 to p4 by 6.4 fF, so only the closing edges of paths 1 and 3 were followed by a coupled opening edge, which
+alternated the window centres by 0.45 ps and put the timing image at -66.5 dBc at tt with no mismatch. With the
+shield 0.35 fF is left, at the track swap, and the same run gives -83.9 dBc (characterization deck, extracted).
+The four gate lines carry equal wiring loads within 0.4 fF (31.5 fF each). Some asymmetry is left:
 senp couples 8.0 fF to ifn against 3.2 fF for senn, and the plates of paths 2 and 3 meet at the axis (4.5 fF).
 
 ![Input resonator layout](layout_npf_input.png)

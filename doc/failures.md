@@ -188,16 +188,38 @@ near 0.4 to 0.6 V, so each switch has less than a threshold of drive. A schemati
 gates left near 0.6 V after the clock started, the OTA's outputs and IF2 pulled to ground for the whole clear, and
 the CMFB pulling them back only through the 240 kOhm bias resistors. Transmission gates (the other device added,
 gate run on the NMOS gates and clr on the PMOS gates) held IF2 at 0.52 V by the end of the clear in the same run.
-The drawn OTA does not have them yet, so the fix stands in the pending list.
+The transmission gates are now drawn (a 2 um PMOS on each NMOS gate, a 1 um NMOS on each PMOS gate).
 
 ## Limit cycle at the slow corner
 
-From its power-up, the whole modulator at ss_cold falls into a large-signal limit cycle: every path holds the same
-decision for 10 to 40 frames, IF2 swings 0.4 to 0.7 V differential and its common mode wanders between 0.1 and
-0.6 V, and the comparators' inputs drop to 0.2 V, where their NMOS pairs barely conduct. It happens on the
-schematic and on the extracted cells, with smaller DAC1 stacks, with stronger decision gates and with the OTA's
-hold fixed, and it persists to 2 us. tt and ff_hot run normally, and the ideal loop with the measured DAC spill
-and a clamp on the second integrator does not do it. The ideal loop already drives IF2 to 0.74 V differential at
-1.08 V, and the OTA compresses by 13% at 40 mV of input at ss_cold, so the OTA's swing, the comparators' input
-common mode at ss_cold and the decisions that resolve after the comparator's clock falls are the candidates. The
-cause is not settled, and the row stands in the pending list.
+From its power-up, the whole modulator at ss_cold fell into a large-signal limit cycle: paths held the same
+decision for 10 to 40 frames, IF2 swung 0.4 to 0.7 V differential and its common mode wandered between 0.1 and
+0.6 V. It happened on the schematic and on the extracted cells, and smaller DAC1 stacks, stronger decision gates
+and a fixed OTA hold did not change it.
+
+The cause was the OTA's common-mode loop. Its only path to the outputs ran through the 260 kOhm bias resistors
+into the PMOS gates, a 360 ns pole, while the CMFB amplifier itself is fast and saturates. Each common-mode kick
+(the release of the clear, DAC2's common-mode current, the rectification of large swings) drove the amplifier to a
+rail, the slow pole integrated that into a gate offset, and the output common mode then swung 0.2 to 0.3 V for
+hundreds of nanoseconds in a slow relaxation cycle. The comparators see the plates of C2, whose common mode sits a
+further 50 mV low because the NMOS path switches conduct better on the low side. Below about 0.36 V at ss_cold the
+comparator's NMOS pair cannot resolve within its clock (1 mV takes 0.85 ns at 0.54 V, 1.34 ns at 0.40 V and more
+than 3 ns at 0.33 V, comparator alone at ss_cold), so the latch kept its old decision, the loop ran open and the
+swings grew. A schematic run with ideal comparators (run icmp) did not cycle, and counting the decisions of the
+real one against the sign of C2 at each clock (run dbgF2) showed 8 wrong decisions in 90, all with the plates'
+common mode between 0.33 and 0.36 V.
+
+We shortened RPP and RPN to 70 kOhm (a 105 ns pole). In schematic runs at ss_cold over 0.3 to 0.9 us, 33 kOhm
+and 65 kOhm made no wrong decision and kept the plates' common mode within 0.41 to 0.57 V (runs e3 and e5), 130
+kOhm made one (run e6) and 260 kOhm eight. The phase margin of the extracted OTA's common-mode loop falls as the
+resistor shrinks, to 52 deg at ff_hot with 33 kOhm, so 70 kOhm is the choice (67 deg at ff_hot).
+
+
+## Gate lines coupled in pairs
+
+The characterization deck gave a window-centre alternation of about -0.45 ps on every seed and corner, while the
+clock generator's own fixture gave 0.01 ps. In the drawn input resonator the two gate lines of a side ran on
+adjacent tracks, so p1 coupled to p2 and p3 to p4 by 6.4 fF and p2-p3, p4-p1 not at all. Only the closing edges of
+paths 1 and 3 were followed by a coupled opening edge. Adding 6.4 fF between p2-p3 and p4-p1 in a copy of the deck
+removed the alternation (-0.008 ps), and a vss shield between the tracks in the layout now does the same (-0.06 ps,
+timing image -83.9 dBc at tt with no mismatch).
