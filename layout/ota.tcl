@@ -25,7 +25,7 @@ set size(MET)  {nmos 1.8 0.13 2}
 set size(ME1)  {nmos 16 0.5 4}
 set size(ML1)  {pmos 0.8 0.13 1}
 set size(MLC1) {pmos 0.6 0.13 1}
-set size(MX1)  {pmos 0.4 0.13 1}
+set size(MX1)  {pmos 0.4 0.26 1}
 foreach {left right} {MNP MNN MNCP MNCN MPP MPN MPCP MPCN MHNP MHNN MHPP MHPN MHNP2 MHNN2 MHPP2 MHPN2 ME1 ME2 ML1 ML2 MLC1 MLC2 MX1 MX2} {
     set size($right) $size($left)
 }

@@ -208,8 +208,8 @@ C {lab_pin.sym} 820 1830 0 1 {name=l123 lab=e1}
 C {lab_pin.sym} 780 1800 0 0 {name=l124 lab=vcp}
 C {lab_pin.sym} 820 1770 0 1 {name=l125 lab=l1}
 C {lab_pin.sym} 820 1800 0 1 {name=l126 lab=vdd}
-T {cancels half of ML1 gm, error gain x3} 1240 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MX1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long, so it cancels only part of ML1 gm; more gain costs phase margin at ff and -40 C} 1240 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MX1 l=0.26u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1830 0 1 {name=l127 lab=e1}
 C {lab_pin.sym} 1180 1800 0 0 {name=l128 lab=cmo}
 C {lab_pin.sym} 1220 1770 0 1 {name=l129 lab=vdd}
@@ -226,8 +226,8 @@ C {lab_pin.sym} 2020 1830 0 1 {name=l135 lab=cmo}
 C {lab_pin.sym} 1980 1800 0 0 {name=l136 lab=vcp}
 C {lab_pin.sym} 2020 1770 0 1 {name=l137 lab=l2}
 C {lab_pin.sym} 2020 1800 0 1 {name=l138 lab=vdd}
-T {cancels half of ML2 gm, error gain x3} 40 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MX2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long, so it cancels only part of ML2 gm; more gain costs phase margin at ff and -40 C} 40 2020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MX2 l=0.26u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2130 0 1 {name=l139 lab=cmo}
 C {lab_pin.sym} -20 2100 0 0 {name=l140 lab=e1}
 C {lab_pin.sym} 20 2070 0 1 {name=l141 lab=vdd}

@@ -62,7 +62,12 @@ are six times wider at L = 0.26 um (PMOS 48 um, NMOS 24 um a stack), which bring
 tenth of Rf1. Rf1 is rppd 7 um by 100.2 um (two series halves), which should bring one resistor's sigma from the
 540 ppm measured at 5 um to about 385 ppm. The cost is IF1 capacitance, because rppd puts about 0.09 fF/um2 of half
 its area on each end, and the junctions of the wider stacks on the drivers' floating ends, whose charge spills into
-the next window (about 21% of a window's DAC1 charge in the characterization deck).
+the next window (about 21% of a window's DAC1 charge in the characterization deck, 24% at ss_cold). The spilled
+charge lands on the next path with this path's decision, which raises the tone gain: the loop model with 22% spill
+puts it about 1.8 dB above the ideal. On transistors the tone gain error is +0.6 dB at tt and +1.4 dB at ss_cold,
+where both the spill and the stacks' share of the DAC resistance are largest, so ss_cold has only 0.1 dB of margin
+to the specification's 1.5 dB. Holding the idle far ends at a decoupled mid-supply, as the plan first proposed, is
+the way to take the spill out.
 
 ### Gating
 
@@ -108,9 +113,12 @@ The PMOS gates' resistor and coupling capacitor form the common-mode loop's domi
 The CMFB amplifier is fast and goes to its rail on every common-mode kick, so a slower pole integrates each kick
 into a gate offset that takes hundreds of nanoseconds to unwind. With 260 kOhm the output common mode swung by 0.2
 to 0.3 V at ss_cold, far enough down for the comparators to stop resolving (doc/failures.md, "Limit cycle at the
-slow corner"). A faster pole costs phase margin on the drawn OTA: 33 kOhm gave 52 deg at ff_hot, 70 kOhm gives 75,
-79 and 67 deg at tt, ss_cold and ff_hot (signoff run of signoff/ota.toml, extracted). The NMOS gates' 260 kOhm is
-in no loop and stays, for the lighter load on IF1.
+slow corner"). A faster pole costs phase margin on the drawn OTA: 33 kOhm gave 52 deg at ff_hot, and 70 kOhm
+gave 52 deg at the crossing of ff, -40 C and 1.32 V. The CMFB amplifier's cross-coupled load devices (MX1, MX2)
+are therefore 0.4/0.26 um instead of 0.4/0.13 um, which lowers the amplifier's gain and raises the margin to 63 deg
+at that crossing (cmfb bench by hand, extracted), while the output common mode stays within 16 mV of VDD/2 at every
+corner. The drawn OTA now gives 82, 81 and 77 deg at tt, ss_cold and ff_hot (signoff run of signoff/ota.toml,
+extracted). The NMOS gates' 260 kOhm is in no loop and stays, for the lighter load on IF1.
 
 During a clear each gate is held at its bias by a transmission gate. At ss_cold the NMOS gates sit near 0.67 V and
 the PMOS gates near 0.4 V, where a single NMOS or PMOS switch has almost no overdrive, so each hold has a 2 um PMOS

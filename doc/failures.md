@@ -212,7 +212,12 @@ common mode between 0.33 and 0.36 V.
 We shortened RPP and RPN to 70 kOhm (a 105 ns pole). In schematic runs at ss_cold over 0.3 to 0.9 us, 33 kOhm
 and 65 kOhm made no wrong decision and kept the plates' common mode within 0.41 to 0.57 V (runs e3 and e5), 130
 kOhm made one (run e6) and 260 kOhm eight. The phase margin of the extracted OTA's common-mode loop falls as the
-resistor shrinks, to 52 deg at ff_hot with 33 kOhm, so 70 kOhm is the choice (67 deg at ff_hot).
+resistor shrinks, to 52 deg at ff_hot with 33 kOhm, so 70 kOhm is the choice.
+
+The crossed-corner run of the cmfb bench then gave 52 deg at ff, -40 C and 1.32 V with 70 kOhm, below the 55 deg
+that every corner must meet. The CMFB amplifier's cross-coupled load devices were made twice as long (0.4/0.26 um),
+which cuts the amplifier's gain and gives 63 deg there. The output common mode moves by at most 16 mV, and a
+schematic run at ss_cold still made no wrong decision (run L1, plates' common mode 0.40 to 0.55 V).
 
 
 ## Gate lines coupled in pairs
