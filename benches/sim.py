@@ -87,18 +87,23 @@ def main():
     parser.add_argument("--schematic", action="store_true", help="the drawn cells from their schematics")
     parser.add_argument("--png", default=None, help="spectrum plot; default: in the run folder")
     parser.add_argument("--record", default=None, help="folder for NAME.md and NAME.png, the run's record")
+    parser.add_argument("--dat", default=None, help="measure and plot this modulator.dat instead of simulating")
     args = parser.parse_args()
     commit = describe()
 
     name = args.name or args.corner
     workdir = ROOT / args.out / name
-    header, cells = corners.prepare(workdir, args.corner, drawn=not args.schematic)
     vdd = corners.vdd(args.corner)
+    start = time.monotonic()
+    if args.dat:
+        workdir.mkdir(parents=True, exist_ok=True)
+        report(Path(args.dat), workdir, name, args, vdd, start, commit)
+        return
+    header, cells = corners.prepare(workdir, args.corner, drawn=not args.schematic)
     (workdir / "run.sp").write_text(stimulus(modulator.deck(header, cells), args, vdd))
 
     # ngspice reports its time point as 'Reference value'; show it every 5% of the run
     print(f"simulating {args.stop * 1e6:.2f} us of the whole modulator at {args.corner} ({name})", flush=True)
-    start = time.monotonic()
     shown = 0
     with open(workdir / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=workdir, stdout=subprocess.PIPE,
@@ -113,14 +118,18 @@ def main():
                     print(f"  {shown}% after {(time.monotonic() - start) / 60:.1f} min", flush=True)
     if process.wait():
         sys.exit(f"ngspice failed; see {workdir / 'ngspice.log'}")
+    report(workdir / "modulator.dat", workdir, name, args, vdd, start, commit)
 
-    figures = modulator.measure(workdir / "modulator.dat", vdd, args.dbfs, args.start, args.frames)
+
+def report(dat, workdir, name, args, vdd, start, commit):
+    figures = modulator.measure(dat, vdd, args.dbfs, args.start, args.frames)
     stream = figures.pop("stream")
     if args.frames >= 600:
         figures["sndr_db"] = spectrum_sndr_db(stream, TONE_HZ)
         ideal = ideal_stream(Loop(vdd=vdd), args.dbfs, TONE_HZ, SETTLE_FRAMES + args.frames)
         figures["ideal_sndr_db"] = spectrum_sndr_db(ideal[4 * SETTLE_FRAMES:], TONE_HZ)
-    figures["sim_minutes"] = (time.monotonic() - start) / 60
+    if not args.dat:
+        figures["sim_minutes"] = (time.monotonic() - start) / 60
     for key, value in figures.items():
         print(f"{key} = {value:.4g}" if isinstance(value, float) else f"{key} = {value}")
     png = Path(args.png) if args.png else workdir / "spectrum.png"

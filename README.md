@@ -27,59 +27,71 @@ The bitstream is `Dout[4k+i-1] = d_i[k]`.
 ## Results
 
 The design is not signed off. The drawn input resonator and OTA end in SIGNOFF PASS. The modulator's
-configuration fails the tone gain at ss_cold, the image from timing, the model rows and the test mode, which stand
-in signoff/pending with their reasons, so it ends in SIGNOFF OPEN. At ss_cold the loop falls into a large-signal
-limit cycle after its start-up clear, whose cause is still open (doc/failures.md, "Limit cycle at the slow corner").
+configuration fails the image from timing, one IF-residual sample at ff_hot, the model rows and the test mode, which
+stand in signoff/pending with their reasons, so it ends in SIGNOFF OPEN. The tone gain now meets its rows at every
+locked corner, because the OTA's common-mode loop no longer lets the comparators' inputs sag at ss_cold
+(doc/failures.md, "Limit cycle at the slow corner").
 
-Every figure below names the run that made it. The modulator and paths rows are from a `.ci/run` on a clean clone
-of commit 59df605 (`signoff run signoff/ifdsm.toml`), with the input resonator and the OTA simulated from their
-extracted layouts and every other block from its schematic. Mismatch rows use the fixed seeds 1 to N. That run
-ended in SIGNOFF FAIL for ifdsm, because the two tone-gain rows that miss at ss_cold were not yet in the pending
-list; they were added from its figures, and nothing in the circuits has changed since.
+Every figure below names the run that made it. The modulator, comparator, cmfb and paths rows are from a `.ci/run`
+on a clean clone of commit 97e57ef (`signoff run signoff/ifdsm.toml`), with the input resonator and the OTA
+simulated from their extracted layouts and every other block from its schematic. Mismatch rows use the fixed seeds
+1 to N.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Tone gain against the ideal signal transfer (-6 dBFS at 151 MHz) | within 1 dB at tt, 1.5 dB at every corner | +0.68 dB | +2.88 dB (missed) | +0.22 dB |
+| Tone gain against the ideal signal transfer (-6 dBFS at 151 MHz) | within 1 dB at tt, 1.5 dB at every corner | +0.63 dB | +1.25 dB | +0.17 dB |
 | Paths whose decisions toggle | 4 | 4 | 4 | 4 |
-| Supply power, clock generator included | at most 3 mW at tt | 2.33 mW | 1.64 mW | 2.99 mW |
-| Latest decision after its comparator's clock | read at ph(i+3), 3.33 ns | 0.85 ns | 2.19 ns | 0.57 ns |
+| Supply power, clock generator included | at most 3 mW at tt | 2.34 mW | 1.80 mW | 3.00 mW |
+| Latest decision after its comparator's clock | read at ph(i+3), 3.33 ns | 0.84 ns | 2.10 ns | 0.61 ns |
 | Comparator offset sigma, 30 seeds | at most 8 mV | 1.75 mV | 1.55 mV | 1.90 mV |
-| CMFB phase margin, worse of one path on and all off (drawn OTA) | at least 55 deg | 72.6 deg | 70.4 deg | 74.4 deg |
-| Tone gain with mismatch, seeds 1 and 2 (project row) | within 1.5 dB | +0.82, +0.67 dB | +4.04, +2.56 dB (missed) | +0.44, +0.21 dB |
+| CMFB phase margin, worse of one path on and all off (drawn OTA) | at least 55 deg | 81.5 deg | 84.0 deg | 74.7 deg |
+| Tone gain with mismatch, seeds 1 and 2 (project row) | within 1.5 dB | +0.64, +0.54 dB | +1.37, +1.23 dB | +0.17, +0.01 dB |
 | Paths active with mismatch, seeds 1 and 2 (project row) | 4 | 4, 4 | 4, 4 | 4, 4 |
-| Image from the DAC1 weights, worst of 8 seeds (project row) | at most -62 dBc | -68.0 dBc | -68.1 dBc | -67.9 dBc |
-| IF residual from the DAC1 offsets, worst of 8 (project row) | at most -66 dBc | -73.9 dBc | -75.5 dBc | -71.6 dBc |
-| IF residual from switch charge, comparators and DAC2, worst of 8 (project row) | at most -60 dBc | -64.1 dBc | -68.7 dBc | -62.4 dBc |
-| Image from window and enable timing, worst of 8 (project row) | at most -62 dBc | -60.0 dBc (missed) | -59.0 dBc (missed) | -62.7 dBc |
-| OTA output offset, largest of 8 seeds | none | 179 mV | 208 mV | 141 mV |
+| Image from the DAC1 weights, worst of 8 seeds (project row) | at most -62 dBc | -72.4 dBc | -72.2 dBc | -72.6 dBc |
+| IF residual from the DAC1 offsets, worst of 8 (project row) | at most -66 dBc | -73.0 dBc | -75.0 dBc | -71.2 dBc |
+| IF residual from switch charge, comparators and DAC2, worst of 8 (project row) | at most -60 dBc | -62.2 dBc | -64.1 dBc | -59.4 dBc (missed, seed 5) |
+| Image from window and enable timing, worst of 8 (project row) | at most -62 dBc | -59.6 dBc (missed) | -57.9 dBc (missed) | -64.8 dBc |
+| OTA output offset, largest of 8 seeds | none | 183 mV | 127 mV | 244 mV |
 | Peak SNDR and image (model) | 54 dB, -55 dBc | not built | | |
 | Model against transistors | 1 dB | not built | | |
 
+The mismatch draws depend on the order of every device in the netlist, so the OTA's four added hold devices drew
+new samples for the path-matching rows. The same seeds that met the IF residual before now put one sample at ff_hot
+0.6 dB over it, from comparator offsets of up to 4.9 mV in that draw.
+
 The ideal signal transfer is -1.42 dB (`python3 -m model.ideal`, model), most of it the window's averaging of the
-IF over a quarter cycle, and the ideal loop's SQNR at -3 dBFS is 72.2 dB. A whole-modulator corner takes 25 to 45
+IF over a quarter cycle, and the ideal loop's SQNR at -3 dBFS is 72.2 dB. A whole-modulator corner takes 25 to 60
 minutes of one ngspice thread on this machine (1.62 us of transient from power-up).
 
-The spectra below are runs seq_tt and seq_ss_cold (`benches/sim.py`, 600 output samples after 0.6 us, commit
-e19d534: the sequencer in place, with the earlier clock generator, comparator and 5 um Rf1). At tt the notch at the
-IF is visible even in so short a record. At ss_cold it is gone, because the loop is in its limit cycle.
+The spectra below are the CI run's own records of the modulator bench at tt and ss_cold (600 output samples after
+0.6 us, plotted with `benches/sim.py --dat`). Both show the noise notch at the IF.
 
-![Output spectrum at tt, run seq_tt](doc/spectrum_tt.png)
-![Output spectrum at ss_cold, run seq_ss_cold](doc/spectrum_ss_cold.png)
+![Output spectrum at tt, modulator bench of the CI run of 97e57ef](doc/spectrum_tt.png)
+![Output spectrum at ss_cold, modulator bench of the CI run of 97e57ef](doc/spectrum_ss_cold.png)
 
-The crossed corners run so far are in doc/crossed_corners.md. Block fixtures (`make fixtures CORNER=...`,
-schematic) are recorded in doc/fixtures/ from the first circuit and were not rerun on this one. At tt the
-late-clock record (run latestart_tt, clock 1.05 us after the supply) gave +0.56 dB of tone gain error and four
-active paths, and the overload record (run overload_tt, +3 dBFS for 0.2 us, then -6 dBFS) +0.65 dB and four paths
-over its last 1 us (doc/runs/). Both were started on commit b383025, whose circuits are those of the CI run, and
-their records name the commit at the time each was written, when only documents had changed. The
-2400-sample records and the overload and late-clock records at ss_cold have not been made (signoff/pending).
+Records too long for CI are make targets, run by hand and kept in doc/runs/:
+
+| Record | Run | Circuit | Tone gain error | Paths active |
+|---|---|---|---|---|
+| Clock 1.05 us after the supply, ss_cold | latestart_ss_cold | 97e57ef | +1.26 dB | 4 |
+| +3 dBFS for 0.2 us, then -6 dBFS, last 1 us, ss_cold | overload_ss_cold | 97e57ef | +1.29 dB | 4 |
+| Clock 1.05 us after the supply, tt | latestart_tt | b383025 | +0.56 dB | 4 |
+| +3 dBFS for 0.2 us, then -6 dBFS, last 1 us, tt | overload_tt | b383025 | +0.65 dB | 4 |
+
+The crossed corners are in doc/crossed_corners.md (cmfb, comparator, clock generator and the drawn input resonator,
+all within their limits on commit 97e57ef). The whole modulator at ss devices, 85 C and 1.08 V with slow passives,
+the crossing where the block runs come worst, gave a tone gain 2.14 dB above the ideal with four active paths (run
+cross_ss_hot_low, `benches/sim.py --corner ss_hot_low`, 97e57ef), over the 1.5 dB of every corner; it stands in
+signoff/pending with its cause (doc/failures.md). Block fixtures (`make fixtures CORNER=...`, schematic) are
+recorded in doc/fixtures/ from the first circuit and were not rerun on this one. The 2400-sample records have not
+been made (about six hours a corner here, signoff/pending).
 
 ## Blocks
 
 | Cell | View | Contents |
 |---|---|---|
 | npf_input | xschem/npf_input.sch, layout/npf_input.tcl | Rin pair; four paths of two NMOS switches (16/0.4 um), two Kelvin sense switches (4/0.4 um) to the OTA, a 13 pF C1 (floating pair plus 1 pF a plate to ground) and a clear switch; per path an Rf1 pair (rppd 7 x 100.2 um) from IF1 to tri-state drivers enabled on ph_i, their decisions gated by run and clr |
-| ota | xschem/ota.sch, layout/ota.tcl | cascoded class-AB inverter pair with AC-coupled gates, replica bias from ibias, CMFB through a resistive sense pair that also sets Ro; hold switches that tie the gates to their bias during a clear |
+| ota | xschem/ota.sch, layout/ota.tcl | cascoded class-AB inverter pair with AC-coupled gates, replica bias from ibias, CMFB through a resistive sense pair that also sets Ro (105 ns common-mode pole); transmission gates that tie the gates to their bias during a clear |
 | npf_second | xschem/npf_second.sch | four paths of two NMOS switches (8/0.4 um), a 6.7 pF C2 (floating pair plus 0.5 pF a plate to ground) and a clear switch; Rf2 pairs and drivers as in npf_input |
 | comparator | xschem/comparator.sch | StrongARM with long-channel NMOS inputs and a NAND SR latch |
 | clkgen | xschem/clkgen.sch | clock buffer, two-flop divider, window gates and switch and logic phase drivers |
@@ -104,7 +116,7 @@ fingers of each transistor joined again (`make merged`).
 | vinp, vinn | input | differential IF input, common mode VDD/2, 4 kOhm into each pin |
 | clk | input | 600 MHz CMOS clock; only rising edges are used |
 | ibias | input | 10 uA bias current into the pin |
-| d1 to d4 | output | latched path decisions; d_i settles at most 2.19 ns after ph(i+1) rises (ss_cold) and holds until ph(i+1) rises again, so read it at the rise of ph(i+3) |
+| d1 to d4 | output | latched path decisions; d_i settles at most 2.24 ns after ph(i+1) rises (ss_cold, run overload_ss_cold) and holds until ph(i+1) rises again, so read it at the rise of ph(i+3) |
 | ph1 to ph4 | output | buffered phases for the test mode and for capture |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -135,6 +147,7 @@ SIGNOFF OPEN means that every failure is on the pending list (`signoff/pending`)
 | `make overload`, `make latestart CORNER=ss_cold` | +3 dBFS burst, and a clock 1 us after the supply, recorded in doc/runs/ |
 | `make longrun CORNER=tt` | 2400 samples at -3 dBFS with reltol=1e-4, recorded in doc/runs/ (about six hours a corner here) |
 | `make crossed` | each block's shortest bench at the crossed corners, recorded in doc/crossed_corners.md |
+| `python3 benches/sim.py --corner C --dat FILE --png OUT` | tone gain and spectrum of a modulator record already made, such as a sign-off run's modulator.dat |
 | `make fixtures CORNER=ss_cold` | block fixtures at one corner, recorded in doc/fixtures/ |
 | `python3 -m model.ideal` | ideal signal transfer and SQNR of the nominal loop |
 

@@ -64,9 +64,10 @@ tenth of Rf1. Rf1 is rppd 7 um by 100.2 um (two series halves), which should bri
 its area on each end, and the junctions of the wider stacks on the drivers' floating ends, whose charge spills into
 the next window (about 21% of a window's DAC1 charge in the characterization deck, 24% at ss_cold). The spilled
 charge lands on the next path with this path's decision, which raises the tone gain: the loop model with 22% spill
-puts it about 1.8 dB above the ideal. On transistors the tone gain error is +0.6 dB at tt and +1.4 dB at ss_cold,
-where both the spill and the stacks' share of the DAC resistance are largest, so ss_cold has only 0.1 dB of margin
-to the specification's 1.5 dB. Holding the idle far ends at a decoupled mid-supply, as the plan first proposed, is
+puts it about 1.8 dB above the ideal. On transistors the tone gain error is +0.6 dB at tt, +1.25 dB at ss_cold and
++2.1 dB at the crossing of ss devices, 85 C and 1.08 V (run cross_ss_hot_low), where both the spill and the stacks'
+share of the DAC resistance are largest, so the slow corners have little or no margin to the specification's 1.5
+dB. Holding the idle far ends at a decoupled mid-supply, as the plan first proposed, is
 the way to take the spill out.
 
 ### Gating
@@ -205,9 +206,11 @@ At tt the whole modulator starts with the clock 1.05 us after the supply and mee
 in doc/runs/), and after a +3 dBFS burst of 0.2 us it is back within 0.65 dB of the ideal tone gain with four
 active paths over the last 1 us of a 3.72 us record (run overload_tt). Both records predate the OTA's common-mode fix. At
 ss_cold the loop used to fall into a limit cycle after the clear (doc/failures.md, "Limit cycle at the slow
-corner"). With the faster common-mode pole it settles, and the modulator bench gives +1.41 dB of tone gain error
-with four active paths (run r3_ss_cold, extracted cells), +1.39 and +1.40 dB with mismatch seeds 1 and 2
-(signoff sim of the modulator bench).
+corner"). With the faster common-mode pole it settles: the modulator bench gives +1.25 dB of tone gain error with
+four active paths, and +1.37 and +1.23 dB with mismatch seeds 1 and 2 (CI run of 97e57ef, extracted cells), and
+with the clock 1.05 us after the supply the loop meets its tone gain at ss_cold too (+1.26 dB, run
+latestart_ss_cold), as it does over the last 1 us after a +3 dBFS burst (+1.29 dB, four active paths, run
+overload_ss_cold).
 
 | Sequencer figure (sequencer fixture at ss_cold, nominal, schematic, run with the earlier clock generator) | Value |
 |---|---|

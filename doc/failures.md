@@ -228,3 +228,13 @@ adjacent tracks, so p1 coupled to p2 and p3 to p4 by 6.4 fF and p2-p3, p4-p1 not
 paths 1 and 3 were followed by a coupled opening edge. Adding 6.4 fF between p2-p3 and p4-p1 in a copy of the deck
 removed the alternation (-0.008 ps), and a vss shield between the tracks in the layout now does the same (-0.06 ps,
 timing image -83.9 dBc at tt with no mismatch).
+
+## Tone gain high at the slow, hot, low-supply crossing
+
+The whole modulator at ss devices, 85 C and 1.08 V with slow passives gave a tone gain 2.14 dB above the ideal
+(run cross_ss_hot_low, extracted cells), against 1.5 dB for every corner, while its spectrum shows a normal noise
+notch and no limit cycle. The error follows the DAC1 weight: at tt it is about +0.6 dB and at ss_cold +1.4 dB. The
+driver stacks' share of the DAC resistance and the charge that the floating far ends spill into the next window are
+both largest where the devices are slowest, and both weaken the DAC against the input. Holding the idle far ends at
+a decoupled mid-supply takes the spill out, and is the next change to the input resonator; until then the crossing
+stands in the pending list.
