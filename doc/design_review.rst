@@ -167,10 +167,10 @@ column, and the last column names the run that covers it now.
        their bias for about 37 frames after the divider starts, and again when a watchdog sees one path's
        decisions constant for 80 to 200 frames. No reset pin. The modulator bench starts from a supply ramp
        with the clock 50 ns late and no initial conditions.
-     - Modulator bench from power-up at every corner (CI): tt and ff_hot meet their rows, while ss_cold falls
-       into a limit cycle after the clear, which is open. Late clock at tt: run latestart_tt in doc/runs/
-       (+0.56 dB, four paths). Overload at tt: run overload_tt (+3 dBFS for 0.2 us, then -6 dBFS), +0.65 dB and four paths over
-       the last 1 us. The records at ss_cold are not made (pending list).
+     - Modulator bench from power-up at every corner (CI run of 97e57ef): every corner meets its rows, ss_cold
+       with +1.25 dB. Late clock at ss_cold: run latestart_ss_cold in doc/runs/ (+1.26 dB, four paths), at tt
+       run latestart_tt (+0.56 dB). Overload at ss_cold: run overload_ss_cold (+3 dBFS for 0.2 us, then
+       -6 dBFS), +1.29 dB and four paths over the last 1 us, at tt run overload_tt (+0.65 dB).
    * - 11. DAC1 weight mismatch gives an image near the limit untrimmed.
      - serious
      - Rf1 widened to 7 x 100.2 um rppd and the stacks six times wider at L = 0.26 um.
