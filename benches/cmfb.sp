@@ -12,7 +12,8 @@ Ib1 vdd ibias1 10u
 Rp1 inp1 mid 2k
 Rn1 inn1 mid 2k
 
-* every path open
+* every path open, the inputs held at mid-supply through 2 kOhm; in the IP they are the input resonator's
+* Kelvin nodes and float with every path open, so this case claims nothing for that state
 Xoff inp2 inn2 outp2 outn2 cmo2 cmi2 ibias2 0 vdd vdd 0 ota
 Xsecoff outn2 outp2 a2p1 a2n1 a2p2 a2n2 a2p3 a2n3 a2p4 a2n4 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 vdd vdd 0 npf_second

@@ -23,7 +23,9 @@ Rdacn1 outn1 0 7.7k
 Lbreak1 cmo1 cmi1 1e9
 Cinject1 inj cmi1 1
 
-* every path open: node capacitance only, the DAC drivers tri-stated
+* every path open: node capacitance only, the DAC drivers tri-stated. The inputs are held at mid-supply
+* through 2 kOhm; in the IP they are the input resonator's Kelvin nodes and float with every path open,
+* so this case claims nothing for that state.
 Xoff inp2 inn2 outp2 outn2 cmo2 cmi2 ibias2 0 vdd vdd 0 ota
 Ib2 vdd ibias2 10u
 Rp2 inp2 mid 2k

@@ -214,3 +214,7 @@ column, and the last column names the run that covers it now.
      - moderate (measurement)
      - Noise figures run with reltol=1e-4.
      - ``make longrun CORNER=tt`` and ``CORNER=ss_cold``, recorded in doc/runs/ (not run: the records reached 0.24 us of 4.52 us in 20 minutes here, about six hours a corner, and stand in the pending list).
+   * - 22. The results claimed CMFB margin with every path open and the ss_cold tone gain unconditionally.
+     - moderate (documents)
+     - The row names the bench's held inputs; ss_cold is met only with fingers joined.
+     - README, results.

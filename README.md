@@ -30,7 +30,9 @@ The design is not signed off. The drawn input resonator and OTA end in SIGNOFF P
 configuration fails the image from timing, one IF-residual sample at ff_hot, the model rows and the test mode, which
 stand in signoff/pending with their reasons, so it ends in SIGNOFF OPEN. The tone gain now meets its rows at every
 locked corner, because the OTA's common-mode loop no longer lets the comparators' inputs sag at ss_cold
-(doc/failures.md, "Limit cycle at the slow corner").
+(doc/failures.md, "Limit cycle at the slow corner"). At ss_cold this holds only with the drawn cells' fingers
+joined, as every modulator run simulates them (`make merged`): with each finger of the drawn input resonator and
+OTA kept as its own device, the tone gain at ss_cold fails the 1.5 dB.
 
 Every figure below names the run that made it. The modulator, comparator, cmfb and paths rows are from a `.ci/run`
 on a clean clone of commit 97e57ef (`signoff run signoff/ifdsm.toml`), with the input resonator and the OTA
@@ -44,7 +46,7 @@ simulated from their extracted layouts and every other block from its schematic.
 | Supply power, clock generator included | at most 3 mW at tt | 2.34 mW | 1.80 mW | 3.00 mW |
 | Latest decision after its comparator's clock | read at ph(i+3), 3.33 ns | 0.84 ns | 2.10 ns | 0.61 ns |
 | Comparator offset sigma, 30 seeds | at most 8 mV | 1.75 mV | 1.55 mV | 1.90 mV |
-| CMFB phase margin, worse of one path on and all off (drawn OTA) | at least 55 deg | 81.5 deg | 84.0 deg | 74.7 deg |
+| CMFB phase margin, worse of one path on and all off with the OTA inputs held at mid-supply through 2 kOhm (drawn OTA) | at least 55 deg | 81.5 deg | 84.0 deg | 74.7 deg |
 | Tone gain with mismatch, seeds 1 and 2 (project row) | within 1.5 dB | +0.64, +0.54 dB | +1.37, +1.23 dB | +0.17, +0.01 dB |
 | Paths active with mismatch, seeds 1 and 2 (project row) | 4 | 4, 4 | 4, 4 | 4, 4 |
 | Image from the DAC1 weights, worst of 8 seeds (project row) | at most -62 dBc | -72.4 dBc | -72.2 dBc | -72.6 dBc |
