@@ -64,6 +64,25 @@ def stimulus(deck, args, vdd):
     return deck
 
 
+# Diagnosis only, never the product: the gates of one resonator's path and Kelvin switches driven at 1.3 VDD from
+# an ideal source, in a copy of the top level written into the run folder
+BOOSTED = {"input": "Xin vinp vinn if1p if1n sen1p sen1n p1 p2 p3 p4",
+           "second": "Xsec if2p if2n c2p1 c2n1 c2p2 c2n2 c2p3 c2n3 c2p4 c2n4 p1 p2 p3 p4"}
+
+
+def boost(deck, which, workdir):
+    top = (ROOT / "spice/ifdsm.spice").read_text()
+    line = BOOSTED[which]
+    if line not in top:
+        sys.exit(f"the top level has no '{line}' to boost")
+    sources = "\n".join(f"Bpb{j} pb{j} vss v=1.3*v(p{j})" for j in range(1, 5))
+    top = top.replace(line, line.replace("p1 p2 p3 p4", "pb1 pb2 pb3 pb4"))
+    top = edit(top, ".ends ifdsm", sources + "\n.ends ifdsm")
+    copy = workdir / "ifdsm_boosted.spice"
+    copy.write_text(top)
+    return edit(deck, str(ROOT / "spice/ifdsm.spice"), str(copy))
+
+
 def describe():
     """The commit the run simulates, taken when it starts."""
     return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
@@ -85,6 +104,8 @@ def main():
     parser.add_argument("--burst-start", type=float, default=0.6e-6)
     parser.add_argument("--burst-length", type=float, default=0.2e-6)
     parser.add_argument("--schematic", action="store_true", help="the drawn cells from their schematics")
+    parser.add_argument("--boost", choices=sorted(BOOSTED), default=None,
+                        help="diagnosis: drive one resonator's switch gates at 1.3 VDD (not the product)")
     parser.add_argument("--png", default=None, help="spectrum plot; default: in the run folder")
     parser.add_argument("--record", default=None, help="folder for NAME.md and NAME.png, the run's record")
     parser.add_argument("--dat", default=None, help="measure and plot this modulator.dat instead of simulating")
@@ -100,7 +121,10 @@ def main():
         report(Path(args.dat), workdir, name, args, vdd, start, commit)
         return
     header, cells = corners.prepare(workdir, args.corner, drawn=not args.schematic)
-    (workdir / "run.sp").write_text(stimulus(modulator.deck(header, cells), args, vdd))
+    deck = stimulus(modulator.deck(header, cells), args, vdd)
+    if args.boost:
+        deck = boost(deck, args.boost, workdir)
+    (workdir / "run.sp").write_text(deck)
 
     # ngspice reports its time point as 'Reference value'; show it every 5% of the run
     print(f"simulating {args.stop * 1e6:.2f} us of the whole modulator at {args.corner} ({name})", flush=True)

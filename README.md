@@ -84,7 +84,11 @@ The crossed corners are in doc/crossed_corners.md (cmfb, comparator, clock gener
 all within their limits on commit 97e57ef). The whole modulator at ss devices, 85 C and 1.08 V with slow passives,
 the crossing where the block runs come worst, gave a tone gain 2.14 dB above the ideal with four active paths (run
 cross_ss_hot_low, `benches/sim.py --corner ss_hot_low`, 97e57ef), over the 1.5 dB of every corner; it stands in
-signoff/pending with its cause (doc/failures.md). Block fixtures (`make fixtures CORNER=...`, schematic) are
+signoff/pending. Its cause is not DAC1, as first thought, but mostly the input resonator's path and Kelvin switch
+resistance against the sense node's capacitance: with those gates driven at 1.3 VDD in a diagnosis copy of the top
+level the crossing gave +0.78 dB (run diag_boost_input_ss_hot_low, 6ae3aae), and the half-circuit loop of
+`python3 -m model.nodes` shows the same trend over corners (doc/failures.md). The sequencer fixture has not been run
+at the crossings. Block fixtures (`make fixtures CORNER=...`, schematic) are
 recorded in doc/fixtures/ from the first circuit and were not rerun on this one. The 2400-sample records have not
 been made (about six hours a corner here, signoff/pending).
 
@@ -152,6 +156,8 @@ SIGNOFF OPEN means that every failure is on the pending list (`signoff/pending`)
 | `python3 benches/sim.py --corner C --dat FILE --png OUT` | tone gain and spectrum of a modulator record already made, such as a sign-off run's modulator.dat |
 | `make fixtures CORNER=ss_cold` | block fixtures at one corner, recorded in doc/fixtures/ |
 | `python3 -m model.ideal` | ideal signal transfer and SQNR of the nominal loop |
+| `python3 -m model.nodes` | tone gain error of a half-circuit loop with the node capacitances and switch resistances, per corner |
+| `python3 benches/sim.py --corner C --boost input` | diagnosis only: the modulator with one resonator's switch gates driven at 1.3 VDD, in a copy of the top level |
 
 Design notes are in doc/design.md, the review findings in doc/design_review.rst and the failures met in
 doc/failures.md.

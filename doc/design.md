@@ -63,12 +63,12 @@ tenth of Rf1. Rf1 is rppd 7 um by 100.2 um (two series halves), which should bri
 540 ppm measured at 5 um to about 385 ppm. The cost is IF1 capacitance, because rppd puts about 0.09 fF/um2 of half
 its area on each end, and the junctions of the wider stacks on the drivers' floating ends, whose charge spills into
 the next window (about 21% of a window's DAC1 charge in the characterization deck, 24% at ss_cold). The spilled
-charge lands on the next path with this path's decision, which raises the tone gain: the loop model with 22% spill
-puts it about 1.8 dB above the ideal. On transistors the tone gain error is +0.6 dB at tt, +1.25 dB at ss_cold and
-+2.1 dB at the crossing of ss devices, 85 C and 1.08 V (run cross_ss_hot_low), where both the spill and the stacks'
-share of the DAC resistance are largest, so the slow corners have little or no margin to the specification's 1.5
-dB. Holding the idle far ends at a decoupled mid-supply, as the plan first proposed, is
-the way to take the spill out.
+charge lands on the next path with this path's decision. It comes on top of the own window's charge (0.94 of the
+static current times the window at tt), not out of it, and the ideal loop given the deck's own and spilled shares
+at each corner moves the tone gain by only +0.2 to +0.4 dB. On transistors the tone gain error is +0.6 dB at tt,
++1.25 dB at ss_cold and +2.1 dB at the crossing of ss devices, 85 C and 1.08 V (run cross_ss_hot_low), so the slow
+corners have little or no margin to the specification's 1.5 dB; the spread comes mostly from the sense node's time
+constant, not from DAC1 (Design failures, "Tone gain high at the slow, hot, low-supply crossing").
 
 ### Gating
 

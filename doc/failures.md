@@ -233,8 +233,27 @@ timing image -83.9 dBc at tt with no mismatch).
 
 The whole modulator at ss devices, 85 C and 1.08 V with slow passives gave a tone gain 2.14 dB above the ideal
 (run cross_ss_hot_low, extracted cells), against 1.5 dB for every corner, while its spectrum shows a normal noise
-notch and no limit cycle. The error follows the DAC1 weight: at tt it is about +0.6 dB and at ss_cold +1.4 dB. The
-driver stacks' share of the DAC resistance and the charge that the floating far ends spill into the next window are
-both largest where the devices are slowest, and both weaken the DAC against the input. Holding the idle far ends at
-a decoupled mid-supply takes the spill out, and is the next change to the input resonator; until then the crossing
-stands in the pending list.
+notch and no limit cycle. The first account of it, that the DAC1 weight and its spill follow the devices, does not
+hold. Hand runs of the characterization deck at tt, ss_cold, ff_hot and this crossing (`signoff sim` of bench
+paths, commit 6ae3aae) give a static DAC1 resistance that tracks Rin within 1% at all four (Rin over the DAC
+resistance 1.026 to 1.036), a spill of 21 to 25% of a window's DAC1 charge at all four, and an own-window charge of
+0.91 to 0.95 of the static current times the window. The ideal loop given each corner's own charge and spill moves
+the tone gain by +0.2 to +0.4 dB, not 2 dB. Holding the idle far ends at mid-supply is therefore not the fix.
+
+A half-circuit loop with the deck's node capacitances and switch resistances (`python3 -m model.nodes`) gives
+-0.05, +0.87, -0.41 and +0.91 dB at tt, ss_cold, ff_hot and the crossing, against +0.63, +1.25, +0.17 and +2.14 on
+transistors. It reproduces most of the spread between the fast and slow corners, with about +0.6 dB common to all
+four that it leaves out (the enable timing is one part of that). Most of the spread comes from the sense node:
+the Kelvin switch (about 1.3 kOhm at tt and 2.6 kOhm at the slow corners) and the sense node's 207 to 215 fF,
+most of it the OTA's input, make the OTA see the previous path's capacitor for the first 0.3 to 0.6 ns of each
+window. Without the sense node the same model gives +0.2 dB at the slow corners. It does not explain the 0.9 dB
+between ss_cold and the crossing.
+
+A diagnosis run on transistors bears the model out. With the gates of the input resonator's path and Kelvin
+switches driven at 1.3 VDD from an ideal source, in a copy of the top level (run diag_boost_input_ss_hot_low on
+commit 6ae3aae, 81 minutes of one thread on the loaded machine, made by a hand script whose deck is line for line
+the one that `benches/sim.py --corner ss_hot_low --boost input` writes), the crossing's tone
+gain error fell from +2.14 dB to +0.78 dB with four paths active; the model put the same change at -1.1 dB. The
+next change is to those two switches' resistance against the sense node's capacitance: less OTA input
+capacitance, wider Kelvin switches against their charge, or boosted gate drive, which the plan names as the way
+to the stretch SNDR. All three change the drawn cells, so until then the crossing stands in the pending list.
