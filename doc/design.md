@@ -65,7 +65,7 @@ its area on each end, and the junctions of the wider stacks on the drivers' floa
 the next window (about 21% of a window's DAC1 charge in the characterization deck, 24% at ss_cold). The spilled
 charge lands on the next path with this path's decision. It comes on top of the own window's charge (0.94 of the
 static current times the window at tt), not out of it, and the ideal loop given the deck's own and spilled shares
-at each corner moves the tone gain by only +0.2 to +0.4 dB. On transistors the tone gain error is +0.6 dB at tt,
+at each corner moves the tone gain by only 0.0 to +0.4 dB (a hand calculation, not kept as a script). On transistors the tone gain error is +0.6 dB at tt,
 +1.25 dB at ss_cold and +2.1 dB at the crossing of ss devices, 85 C and 1.08 V (run cross_ss_hot_low), so the slow
 corners have little or no margin to the specification's 1.5 dB; the spread comes mostly from the sense node's time
 constant, not from DAC1 (Design failures, "Tone gain high at the slow, hot, low-supply crossing").

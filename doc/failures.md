@@ -237,8 +237,9 @@ notch and no limit cycle. The first account of it, that the DAC1 weight and its 
 hold. Hand runs of the characterization deck at tt, ss_cold, ff_hot and this crossing (`signoff sim` of bench
 paths, commit 6ae3aae) give a static DAC1 resistance that tracks Rin within 1% at all four (Rin over the DAC
 resistance 1.026 to 1.036), a spill of 21 to 25% of a window's DAC1 charge at all four, and an own-window charge of
-0.91 to 0.95 of the static current times the window. The ideal loop given each corner's own charge and spill moves
-the tone gain by +0.2 to +0.4 dB, not 2 dB. Holding the idle far ends at mid-supply is therefore not the fix.
+0.91 to 0.95 of the static current times the window. The ideal loop given each corner's own charge and spill (a hand
+calculation with model.loop, each path's own DAC1 charge scaled and the spilled share fed to the next path, not kept
+as a script) moves the tone gain by 0.0 to +0.4 dB, not 2 dB. Holding the idle far ends at mid-supply is therefore not the fix.
 
 A half-circuit loop with the deck's node capacitances and switch resistances (`python3 -m model.nodes`) gives
 -0.05, +0.87, -0.41 and +0.91 dB at tt, ss_cold, ff_hot and the crossing, against +0.63, +1.25, +0.17 and +2.14 on
