@@ -257,4 +257,9 @@ the one that `benches/sim.py --corner ss_hot_low --boost input` writes), the cro
 gain error fell from +2.14 dB to +0.78 dB with four paths active; the model put the same change at -1.1 dB. The
 next change is to those two switches' resistance against the sense node's capacitance: less OTA input
 capacitance, wider Kelvin switches against their charge, or boosted gate drive, which the plan names as the way
-to the stretch SNDR. All three change the drawn cells, so until then the crossing stands in the pending list.
+to the stretch SNDR. In model.nodes, evaluated by hand, Kelvin switches four times wider (a quarter of the
+resistance, 48 fF more on the sense node) take the crossing from +0.91 to +0.24 dB and leave ff_hot at -0.42 dB,
+halving the spread between the fast and slow corners; 100 fF less OTA input capacitance gives +0.39 dB; path
+switches twice as wide give +0.72 dB. A wider Kelvin switch brings more channel charge onto C1, which the IF
+residual from switch charge must still meet. All three change the drawn cells, so until then the crossing stands
+in the pending list.
