@@ -38,8 +38,11 @@ XW6 ph2 0 cparasitic C=20f
 XW7 ph3 0 cparasitic C=20f
 XW8 ph4 0 cparasitic C=20f
 
+* KLU and a 100 ps step ceiling run about 1.4 times faster than Sparse at 50 ps. At ff_hot the tone gain
+* agrees within 0.001 dB; at the slow corners two runs that differ in numerics differ by up to 0.55 dB.
+.options klu
 .save v(d1) v(d2) v(d3) v(d4) v(ph1) v(ph2) v(ph3) v(ph4) i(vdd)
-.tran 50p 1.62u
+.tran 100p 1.62u
 
 .control
 set wr_singlescale

@@ -58,7 +58,7 @@ def stimulus(deck, args, vdd):
         old = f"B{side} {side} 0 v=v(vdd)/2 {sign} {{vdd*0.2505936}}*sin(2*pi*151e6*time)"
         deck = edit(deck, old, f"B{side} {side} 0 v=v(vdd)/2 {sign} {amplitude}*sin(2*pi*151e6*time)")
     deck = edit(deck, "pulse(0 {vdd} 50n ", f"pulse(0 {{vdd}} {args.clock_delay:g} ")
-    deck = edit(deck, ".tran 50p 1.62u", f".tran 50p {args.stop:g}")
+    deck = edit(deck, ".tran 100p 1.62u", f".tran 100p {args.stop:g}")
     if args.reltol:
         deck = edit(deck, ".save ", f".options method=gear reltol={args.reltol:g}\n.save ")
     return deck

@@ -9,7 +9,7 @@ set c1_side 64.5
 set cg_side 25.8
 set dummy_depth 8.0
 set switch_size {w 4 l 0.4 nf 4}
-set kelvin_size {w 4 l 0.4 nf 1}
+set kelvin_size {w 4 l 0.4 nf 4}
 set up_size {w 4 l 0.26 nf 12}
 set down_size {w 4 l 0.26 nf 6}
 set inv_p_size {w 4 l 0.13 nf 6}
@@ -94,7 +94,7 @@ proc device {type size args} {
 
 # Devices
 set switch [device sg13_lv_nmos $switch_size botc 0 conn_gates 1]
-set kelvin [device sg13_lv_nmos $kelvin_size botc 0]
+set kelvin [device sg13_lv_nmos $kelvin_size botc 0 conn_gates 1]
 set up [device sg13_lv_pmos $up_size botc 0 conn_gates 1]
 set down [device sg13_lv_nmos $down_size botc 0 conn_gates 1]
 set inv_p [device sg13_lv_pmos $inv_p_size botc 0 conn_gates 1]
@@ -196,48 +196,48 @@ proc bus_y {net} { expr {$::y_bus0 - 2.0 * [dict get $::bus_track $net]} }
 proc switch_group {i xg s} {
     global switch kelvin switch_size kelvin_size cg y_if y_sense y_p y_clr y_vss y_cg_edge cg_half
     frame $xg 0 $s
-    place $switch -8.0 0
-    place $kelvin -4.5 0
+    place $switch -9.5 0
+    place $kelvin -5.5 0
     place $switch 0.0 0
-    place $kelvin 4.5 0
-    place $switch 8.0 0
+    place $kelvin 5.5 0
+    place $switch 9.5 0
 
     # plate bands
     rect m3 -32.0 -1.91 1.71 -0.3
     rect m3 2.4 -1.91 32.0 -0.3
-    strap $switch_size -8.0 0 1 1 out
-    strap $kelvin_size -4.5 0 1 0 out
+    strap $switch_size -9.5 0 1 1 out
+    strap $kelvin_size -5.5 0 1 0 out
     strap $switch_size 0.0 0 1 0 out
-    strap $kelvin_size 4.5 0 1 0 out
-    strap $switch_size 8.0 0 1 1 out
+    strap $kelvin_size 5.5 0 1 0 out
+    strap $switch_size 9.5 0 1 1 out
 
     # IF1, sense and clear-switch straps
-    strap $switch_size -8.0 0 1 0 in
-    strap $kelvin_size -4.5 0 1 1 in
+    strap $switch_size -9.5 0 1 0 in
+    strap $kelvin_size -5.5 0 1 1 in
     strap $switch_size 0.0 0 1 1 in {} 3.2
-    strap $kelvin_size 4.5 0 1 1 in
-    strap $switch_size 8.0 0 1 0 in
+    strap $kelvin_size 5.5 0 1 1 in
+    strap $switch_size 9.5 0 1 0 in
     drop 2.8 {1.2 -1.3} 0.7
-    drop -8.0 [list 1.0 [lindex $y_if 0]]
-    drop 8.0 [list 1.0 [lindex $y_if 1]]
-    drop -4.5 [list 1.0 [lindex $y_sense 0]]
-    drop 4.5 [list 1.0 [lindex $y_sense 1]]
+    drop -9.5 [list 1.0 [lindex $y_if 0]]
+    drop 9.5 [list 1.0 [lindex $y_if 1]]
+    drop -5.5 [list 1.0 [lindex $y_sense 0]]
+    drop 5.5 [list 1.0 [lindex $y_sense 1]]
 
     # gates: p_i on both pairs, a riser each, clr on the middle switch
     # The p_i line stays off the clear switch, whose c1n strap would couple to it alone.
-    rect m2 -9.56 2.025 -4.37 2.225
-    rect m2 4.37 2.025 9.56 2.225
-    rect m3 -12.1 2.0 -4.37 2.45
-    rect m3 4.37 2.0 12.1 2.45
-    crect via2 -8.0 2.125 0.2 0.2
-    crect via2 8.0 2.125 0.2 0.2
-    drop -11.7 [list 2.225 [lindex $y_p 0]] 0.6
-    drop 11.7 [list 2.225 [lindex $y_p 0]] 0.6
+    rect m2 -11.06 2.025 -3.94 2.225
+    rect m2 3.94 2.025 11.06 2.225
+    rect m3 -13.6 2.0 -3.94 2.45
+    rect m3 3.94 2.0 13.6 2.45
+    crect via2 -9.5 2.125 0.2 0.2
+    crect via2 9.5 2.125 0.2 0.2
+    drop -13.2 [list 2.225 [lindex $y_p 0]] 0.6
+    drop 13.2 [list 2.225 [lindex $y_p 0]] 0.6
     vwire m2 0.0 2.1 [expr {$y_clr + 0.5}] 1.1
     crect via2 0.0 $y_clr 0.3 0.6
 
     # substrate ring, tied to vss
-    rect {} -11.0 -3.3 11.0 3.3
+    rect {} -12.5 -3.3 12.5 3.3
     sg13g2::subconn_guard_draw
     crect m1 10.0 3.3 0.5 0.5
     crect via1 10.0 3.3 0.3 0.3
@@ -329,16 +329,16 @@ foreach s {1 -1} {
 set x_pair [expr {([col_x 0] + [col_x 1]) / 2.0}]
 foreach s {1 -1} {
     frame 0 0 $s
-    hwire m3 [lindex $y_if 0] [expr {[col_x 0] - 8.4}] [expr {[col_x 1] - 7.6}] 1.5
-    hwire m3 [lindex $y_if 1] [expr {[col_x 0] + 7.6}] [expr {[col_x 1] + 8.4}] 1.5
-    foreach dx {-8.0 8.0} from [lrange $y_if 0 1] to [lrange $y_if 2 3] {
+    hwire m3 [lindex $y_if 0] [expr {[col_x 0] - 9.9}] [expr {[col_x 1] - 9.1}] 1.5
+    hwire m3 [lindex $y_if 1] [expr {[col_x 0] + 9.1}] [expr {[col_x 1] + 9.9}] 1.5
+    foreach dx {-9.5 9.5} from [lrange $y_if 0 1] to [lrange $y_if 2 3] {
         set x [expr {$x_pair + $dx}]
         drop $x [list $from $to]
     }
 }
 frame 0 0
-hwire m3 [lindex $y_if 2] [expr {$x_pair - 8.4}] [expr {-$x_pair + 8.4}] 1.5
-hwire m3 [lindex $y_if 3] [expr {$x_pair + 7.6}] [expr {-$x_pair - 7.6}] 1.5
+hwire m3 [lindex $y_if 2] [expr {$x_pair - 9.9}] [expr {-$x_pair + 9.9}] 1.5
+hwire m3 [lindex $y_if 3] [expr {$x_pair + 9.1}] [expr {-$x_pair - 9.1}] 1.5
 set x_edge [expr {$frame_x - 3.0}]
 set x_bus [expr {$frame_x - 10.0}]
 hwire m3 [lindex $y_sense 0] -$x_edge $x_edge 1.0

@@ -50,13 +50,13 @@ C {lab_pin.sym} 20 -110 0 1 {name=l33 lab=ifn}
 C {lab_pin.sym} -20 -80 0 0 {name=l34 lab=p1}
 C {lab_pin.sym} 20 -50 0 1 {name=l35 lab=c1n1}
 C {lab_pin.sym} 20 -80 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -250 -200 0 0 {name=MKP1 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 -200 0 0 {name=MKP1 l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -230 -230 0 1 {name=l37 lab=c1p1}
 C {lab_pin.sym} -270 -200 0 0 {name=l38 lab=p1}
 C {lab_pin.sym} -230 -170 0 1 {name=l39 lab=senp}
 C {lab_pin.sym} -230 -200 0 1 {name=l40 lab=vss}
-T {Kelvin sense: no signal current crosses these, so the OTA sees the plate, not Ron times the current} -200 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -250 -80 0 0 {name=MKN1 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Kelvin sense: no signal current crosses these, so the OTA sees the plate, not Ron times the current. Four fingers, the two inner strips on the sense node: at 4 um the sense node settled too slowly at ss and low supply.} -200 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -250 -80 0 0 {name=MKN1 l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -230 -110 0 1 {name=l41 lab=c1n1}
 C {lab_pin.sym} -270 -80 0 0 {name=l42 lab=p1}
 C {lab_pin.sym} -230 -50 0 1 {name=l43 lab=senn}
@@ -132,12 +132,12 @@ C {lab_pin.sym} 620 -110 0 1 {name=l101 lab=ifn}
 C {lab_pin.sym} 580 -80 0 0 {name=l102 lab=p2}
 C {lab_pin.sym} 620 -50 0 1 {name=l103 lab=c1n2}
 C {lab_pin.sym} 620 -80 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 -200 0 0 {name=MKP2 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 -200 0 0 {name=MKP2 l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 -230 0 1 {name=l105 lab=c1p2}
 C {lab_pin.sym} 330 -200 0 0 {name=l106 lab=p2}
 C {lab_pin.sym} 370 -170 0 1 {name=l107 lab=senp}
 C {lab_pin.sym} 370 -200 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 -80 0 0 {name=MKN2 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 350 -80 0 0 {name=MKN2 l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 370 -110 0 1 {name=l109 lab=c1n2}
 C {lab_pin.sym} 330 -80 0 0 {name=l110 lab=p2}
 C {lab_pin.sym} 370 -50 0 1 {name=l111 lab=senn}
@@ -211,12 +211,12 @@ C {lab_pin.sym} 1220 -110 0 1 {name=l169 lab=ifn}
 C {lab_pin.sym} 1180 -80 0 0 {name=l170 lab=p3}
 C {lab_pin.sym} 1220 -50 0 1 {name=l171 lab=c1n3}
 C {lab_pin.sym} 1220 -80 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 -200 0 0 {name=MKP3 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -200 0 0 {name=MKP3 l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 970 -230 0 1 {name=l173 lab=c1p3}
 C {lab_pin.sym} 930 -200 0 0 {name=l174 lab=p3}
 C {lab_pin.sym} 970 -170 0 1 {name=l175 lab=senp}
 C {lab_pin.sym} 970 -200 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 -80 0 0 {name=MKN3 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -80 0 0 {name=MKN3 l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 970 -110 0 1 {name=l177 lab=c1n3}
 C {lab_pin.sym} 930 -80 0 0 {name=l178 lab=p3}
 C {lab_pin.sym} 970 -50 0 1 {name=l179 lab=senn}
@@ -290,12 +290,12 @@ C {lab_pin.sym} 1820 -110 0 1 {name=l237 lab=ifn}
 C {lab_pin.sym} 1780 -80 0 0 {name=l238 lab=p4}
 C {lab_pin.sym} 1820 -50 0 1 {name=l239 lab=c1n4}
 C {lab_pin.sym} 1820 -80 0 1 {name=l240 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -200 0 0 {name=MKP4 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -200 0 0 {name=MKP4 l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1570 -230 0 1 {name=l241 lab=c1p4}
 C {lab_pin.sym} 1530 -200 0 0 {name=l242 lab=p4}
 C {lab_pin.sym} 1570 -170 0 1 {name=l243 lab=senp}
 C {lab_pin.sym} 1570 -200 0 1 {name=l244 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -80 0 0 {name=MKN4 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 -80 0 0 {name=MKN4 l=0.4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1570 -110 0 1 {name=l245 lab=c1n4}
 C {lab_pin.sym} 1530 -80 0 0 {name=l246 lab=p4}
 C {lab_pin.sym} 1570 -50 0 1 {name=l247 lab=senn}

@@ -96,7 +96,7 @@ been made (about six hours a corner here, signoff/pending).
 
 | Cell | View | Contents |
 |---|---|---|
-| npf_input | xschem/npf_input.sch, layout/npf_input.tcl | Rin pair; four paths of two NMOS switches (16/0.4 um), two Kelvin sense switches (4/0.4 um) to the OTA, a 13 pF C1 (floating pair plus 1 pF a plate to ground) and a clear switch; per path an Rf1 pair (rppd 7 x 100.2 um) from IF1 to tri-state drivers enabled on ph_i, their decisions gated by run and clr |
+| npf_input | xschem/npf_input.sch, layout/npf_input.tcl | Rin pair; four paths of two NMOS switches (16/0.4 um), two Kelvin sense switches (16/0.4 um, four fingers) to the OTA, a 13 pF C1 (floating pair plus 1 pF a plate to ground) and a clear switch; per path an Rf1 pair (rppd 7 x 100.2 um) from IF1 to tri-state drivers enabled on ph_i, their decisions gated by run and clr |
 | ota | xschem/ota.sch, layout/ota.tcl | cascoded class-AB inverter pair with AC-coupled gates, replica bias from ibias, CMFB through a resistive sense pair that also sets Ro (105 ns common-mode pole); transmission gates that tie the gates to their bias during a clear |
 | npf_second | xschem/npf_second.sch | four paths of two NMOS switches (8/0.4 um), a 6.7 pF C2 (floating pair plus 0.5 pF a plate to ground) and a clear switch; Rf2 pairs and drivers as in npf_input |
 | comparator | xschem/comparator.sch | StrongARM with long-channel NMOS inputs and a NAND SR latch |

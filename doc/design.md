@@ -38,7 +38,7 @@ switch's resistance was part of the DAC resistor and moved its weight by about 1
 loaded the IF node. Each driver is a clocked inverter with its enable devices next to the output, so a decision
 that changes while the driver is off does not reach Rf.
 
-The OTA senses each path's capacitor through a second, Kelvin switch per side (4/0.4 um), which carries no
+The OTA senses each path's capacitor through a second, Kelvin switch per side (16/0.4 um), which carries no
 signal current. The first whole-modulator runs sensed the IF node itself, and a path switch of resistance Ron
 then put Ron times the window's current on top of v1. With the DAC on the capacitor's plate, only the input
 current crossed the switch, and the OTA saw a share Ron/Rin of the input directly, A1 times over: the tone gain
@@ -46,6 +46,14 @@ came out 1.1 dB above the ideal at tt. With the DAC on the IF node, the OTA saw 
 which carries the full DAC step. At ss_cold (Ron 715 Ohm) that was 0.13 V a side at the OTA's input, which
 saturated it and stalled the loop. With the Kelvin switch, the loop model puts the OTA's input within 19 mV a side
 at every corner. The DAC stays on the IF node, so that its current and the input current see the same switch.
+
+The Kelvin switch and the sense node (about 210 fF a side, most of it the OTA's input) form an RC that the OTA
+sees at the start of every window, while the node moves from the previous path's capacitor to the next. The
+first drawn switch was 4/0.4 um, about 2.6 kOhm at ss and 1.08 V, and the resulting lag put the tone gain 1.25 dB
+above the ideal at ss_cold and 2.14 dB above it at ss, 85 C and 1.08 V (doc/failures.md, "Tone gain high at the
+slow, hot, low-supply crossing"). The switch is now four fingers of 4/0.4 um with the two inner strips on the sense
+node, so a quarter of the resistance costs only one more strip of junction there. A shorter channel would make
+it worse (see Switches below).
 
 Rin charges the IF node during the non-overlap too, and that charge passes to the next path, while a DAC drives
 only while it is enabled. Rf is therefore Rin (or Ro) times 0.962, the typical enabled share of a window, less the
@@ -91,7 +99,9 @@ grounded capacitance, so the differential capacitance stays at 13 pF and 6.7 pF.
 
 The resonator switches are NMOS only, because at ss_cold the PMOS half of a gate at mid-supply is off. At
 L = 0.4 um their threshold is lower than at minimum length, which gives the most conductance for the gate area
-at 0.54 V of drive. The IF1 switches (16/0.4 um) measure 715 Ohm and the IF2 switches (8/0.4 um) 1432 Ohm at
+at 0.54 V of drive. The halo implants raise the threshold steeply below that. At ss_cold a 4 um wide switch at
+mid-supply measures 27.8 kOhm at L = 0.13 um, 8.1 kOhm at 0.18 um, 3.7 kOhm at 0.26 um and 2.8 kOhm at 0.4 um
+(ngspice operating point of one device, 5 mV across). The IF1 switches (16/0.4 um) measure 715 Ohm and the IF2 switches (8/0.4 um) 1432 Ohm at
 ss_cold (switch_ron fixture at ss_cold, schematic). That is 18% of the resistor on their node, but the node sees
 its resistors in parallel: against IF1's Thevenin resistance (Rin in parallel with Rf1 and its driver, about
 2.0 kOhm) the switch is 36%, and against IF2's (Ro in parallel with Rf2 and its driver, about 3.9 kOhm) 37%. The

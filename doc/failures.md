@@ -261,5 +261,14 @@ to the stretch SNDR. In model.nodes, evaluated by hand, Kelvin switches four tim
 resistance, 48 fF more on the sense node) take the crossing from +0.91 to +0.24 dB and leave ff_hot at -0.42 dB,
 halving the spread between the fast and slow corners; 100 fF less OTA input capacitance gives +0.39 dB; path
 switches twice as wide give +0.72 dB. A wider Kelvin switch brings more channel charge onto C1, which the IF
-residual from switch charge must still meet. All three change the drawn cells, so until then the crossing stands
-in the pending list.
+residual from switch charge must still meet.
+
+The fix is the Kelvin switch. It is now four fingers of 4/0.4 um (16/0.4 um) with the two inner strips on the sense
+node, in place of one finger. A shorter channel was tried first and dropped before any loop run, because the halo
+implants make a short NMOS far worse at the slow corners (design notes, "Switches"). With two fingers (8/0.4 um,
+drawn, DRC and LVS clean) the crossing gave +1.19 dB (run kelvin8_ss_hot_low). With four it gave +0.88 dB (run
+kelvin16_ss_hot_low), and the locked corners came to +0.30 dB at tt, -0.02 dB at ss_cold and -0.01 dB at ff_hot
+(runs kelvin16_tt, kelvin16_ss_cold and kelvin16_ff_hot, all `benches/sim.py`, extracted cells, four paths
+active), against +0.63, +1.25 and +0.17 dB before. The spread between the crossing and ff_hot fell from 2.0 to
+0.9 dB, and over the locked corners from 1.1 to 0.3 dB. Power at tt rose from 2.34
+to 2.38 mW, from the larger gate load on the phase drivers.
