@@ -27,49 +27,68 @@ The bitstream is `Dout[4k+i-1] = d_i[k]`.
 ## Results
 
 The design is not signed off. The drawn input resonator and OTA end in SIGNOFF PASS. The modulator's
-configuration fails the image from timing, one IF-residual sample at ff_hot, the model rows and the test mode, which
-stand in signoff/pending with their reasons, so it ends in SIGNOFF OPEN. The tone gain now meets its rows at every
-locked corner, because the OTA's common-mode loop no longer lets the comparators' inputs sag at ss_cold
-(doc/failures.md, "Limit cycle at the slow corner"). At ss_cold this holds only with the drawn cells' fingers
-joined, as every modulator run simulates them (`make merged`): with each finger of the drawn input resonator and
-OTA kept as its own device, the tone gain at ss_cold fails the 1.5 dB.
+configuration fails the image from timing at ss_cold, the model rows and the test mode, which stand in
+signoff/pending with their reasons, so it ends in SIGNOFF OPEN. The tone gain meets its rows at every locked corner
+and at the worst crossing, now that the OTA's common-mode loop no longer lets the comparators' inputs sag at ss_cold
+(doc/failures.md, "Limit cycle at the slow corner") and the Kelvin switches are four times wider (doc/failures.md,
+"Tone gain high at the slow, hot, low-supply crossing"). With the earlier, narrower Kelvin switches the tone gain at
+ss_cold met its 1.5 dB only with the drawn cells' fingers joined, as every modulator run simulates them (`make
+merged`); that comparison has not been repeated on the present circuit.
 
 Every figure below names the run that made it. The modulator, comparator, cmfb and paths rows are from a `.ci/run`
-on a clean clone of commit 97e57ef (`signoff run signoff/ifdsm.toml`), with the input resonator and the OTA
-simulated from their extracted layouts and every other block from its schematic. Mismatch rows use the fixed seeds
-1 to N.
+on a clean clone of commit 489a436 (`signoff run signoff/ifdsm.toml`, 36 minutes in all), with the input resonator
+and the OTA simulated from their extracted layouts and every other block from its schematic. Mismatch rows use the
+fixed seeds 1 to N.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Tone gain against the ideal signal transfer (-6 dBFS at 151 MHz) | within 1 dB at tt, 1.5 dB at every corner | +0.63 dB | +1.25 dB | +0.17 dB |
+| Tone gain against the ideal signal transfer (-6 dBFS at 151 MHz) | within 1 dB at tt, 1.5 dB at every corner | +0.42 dB | +0.53 dB | -0.01 dB |
 | Paths whose decisions toggle | 4 | 4 | 4 | 4 |
-| Supply power, clock generator included | at most 3 mW at tt | 2.34 mW | 1.80 mW | 3.00 mW |
-| Latest decision after its comparator's clock | read at ph(i+3), 3.33 ns | 0.84 ns | 2.10 ns | 0.61 ns |
+| Supply power, clock generator included | at most 3 mW at tt | 2.38 mW | 1.80 mW | 3.05 mW |
+| Latest decision after its comparator's clock | read at ph(i+3), 3.33 ns | 0.82 ns | 2.26 ns | 0.71 ns |
 | Comparator offset sigma, 30 seeds | at most 8 mV | 1.75 mV | 1.55 mV | 1.90 mV |
 | CMFB phase margin, worse of one path on and all off with the OTA inputs held at mid-supply through 2 kOhm (drawn OTA) | at least 55 deg | 81.5 deg | 84.0 deg | 74.7 deg |
-| Tone gain with mismatch, seeds 1 and 2 (project row) | within 1.5 dB | +0.64, +0.54 dB | +1.37, +1.23 dB | +0.17, +0.01 dB |
+| Tone gain with mismatch, seeds 1 and 2 (project row) | within 1.5 dB | +0.12, +0.24 dB | +0.63, +0.25 dB | -0.02, +0.05 dB |
 | Paths active with mismatch, seeds 1 and 2 (project row) | 4 | 4, 4 | 4, 4 | 4, 4 |
-| Image from the DAC1 weights, worst of 8 seeds (project row) | at most -62 dBc | -72.4 dBc | -72.2 dBc | -72.6 dBc |
-| IF residual from the DAC1 offsets, worst of 8 (project row) | at most -66 dBc | -73.0 dBc | -75.0 dBc | -71.2 dBc |
-| IF residual from switch charge, comparators and DAC2, worst of 8 (project row) | at most -60 dBc | -62.2 dBc | -64.1 dBc | -59.4 dBc (missed, seed 5) |
-| Image from window and enable timing, worst of 8 (project row) | at most -62 dBc | -59.6 dBc (missed) | -57.9 dBc (missed) | -64.8 dBc |
+| Image from the DAC1 weights, worst of 8 seeds (project row) | at most -62 dBc | -66.7 dBc | -66.4 dBc | -67.0 dBc |
+| IF residual from the DAC1 offsets, worst of 8 (project row) | at most -66 dBc | -75.6 dBc | -77.3 dBc | -73.9 dBc |
+| IF residual from switch charge, comparators and DAC2, worst of 8 (project row) | at most -60 dBc | -61.3 dBc | -61.5 dBc | -61.0 dBc |
+| Image from window and enable timing, worst of 8 (project row) | at most -62 dBc | -67.1 dBc | -60.6 dBc (missed, 3 of 8) | -66.4 dBc |
 | OTA output offset, largest of 8 seeds | none | 183 mV | 127 mV | 244 mV |
 | Peak SNDR and image (model) | 54 dB, -55 dBc | not built | | |
 | Model against transistors | 1 dB | not built | | |
 
-The mismatch draws depend on the order of every device in the netlist, so the OTA's four added hold devices drew
-new samples for the path-matching rows. The same seeds that met the IF residual before now put one sample at ff_hot
-0.6 dB over it, from comparator offsets of up to 4.9 mV in that draw.
+The mismatch draws depend on the order of every device in the netlist, so the redrawn Kelvin switches drew new
+samples for the path-matching rows. With them the IF residual meets its budget in every sample (it had one sample
+at ff_hot 0.6 dB over, from comparator offsets of up to 4.9 mV in that draw), the DAC1 image's worst sample moved
+from -72.2 to -66.4 dBc, and the timing image's from -57.9 to -60.6 dBc. The DAC1 and timing terms are other draws
+of unchanged circuits; the IF residual also carries the Kelvin switches' charge, which changed with them.
 
 The ideal signal transfer is -1.42 dB (`python3 -m model.ideal`, model), most of it the window's averaging of the
-IF over a quarter cycle, and the ideal loop's SQNR at -3 dBFS is 72.2 dB. A whole-modulator corner takes 25 to 60
-minutes of one ngspice thread on this machine (1.62 us of transient from power-up).
+IF over a quarter cycle, and the ideal loop's SQNR at -3 dBFS is 72.2 dB. A whole-modulator corner takes 18 to 32
+minutes of one ngspice thread on this machine (1.62 us of transient from power-up, KLU with a 100 ps step ceiling).
+That solver and step replaced Sparse at 50 ps to shorten CI. On the same circuit (489a436) the two agree at ff_hot
+(-0.012 dB either way), but at tt they gave +0.30 and +0.42 dB and at ss_cold -0.02 and +0.53 dB (runs kelvin16_tt,
+kelvin16_ss_cold and kelvin16_ff_hot against fast_tt, fast_ss_cold and fast_ff_hot, whose deck a hand script wrote
+with the same two changes as the present bench). At the slow corners any change of
+numerics moves the tone gain of one run by tenths of a dB, so a margin under about 0.5 dB is not a margin.
 
 The spectra below are the CI run's own records of the modulator bench at tt and ss_cold (600 output samples after
-0.6 us, plotted with `benches/sim.py --dat`). Both show the noise notch at the IF.
+0.6 us, plotted with `benches/sim.py --dat`). The tt record shows the noise notch at the IF; the ss_cold record
+barely does.
 
-![Output spectrum at tt, modulator bench of the CI run of 97e57ef](doc/spectrum_tt.png)
-![Output spectrum at ss_cold, modulator bench of the CI run of 97e57ef](doc/spectrum_ss_cold.png)
+![Output spectrum at tt, modulator bench of the CI run of 489a436](doc/spectrum_tt.png)
+![Output spectrum at ss_cold, modulator bench of the CI run of 489a436](doc/spectrum_ss_cold.png)
+
+At ss_cold the noise near the IF depends on the numerics far more than the tone does. Summed within 5 MHz of the
+IF, with the tone's bins left out, the ideal loop's record holds -38 dB against the tone, and the transistor runs
+at tt and ff_hot -31 to -43 dB. At ss_cold the same circuit gives -26.5 dB with Sparse at 50 ps (run
+kelvin16_ss_cold), -10.4 dB with KLU at 50 ps (run ss_cold_klu50), -7.6 dB with Sparse at 100 ps (run
+ss_cold_sparse100) and -10.8 dB with the present bench (CI run; mismatch seeds 1 and 2 -18.7 and -26.5 dB), while
+the tone gain of those runs spans -0.02 to +0.53 dB. The decisions then run in blocks of up to 11 equal frames,
+against 4 in the ideal loop. An earlier circuit came within 1 dB of the ideal floor at ss_cold with reltol = 1e-4
+(design review, the row on the simulator's default tolerance), so default tolerance is the first suspect; whether the present circuit does
+is not yet known. The 2400-sample records at reltol = 1e-4 (pending) will settle it.
 
 Records too long for CI are make targets, run by hand and kept in doc/runs/:
 
@@ -82,13 +101,16 @@ Records too long for CI are make targets, run by hand and kept in doc/runs/:
 
 The crossed corners are in doc/crossed_corners.md (cmfb, comparator, clock generator and the drawn input resonator,
 all within their limits on commit 97e57ef). The whole modulator at ss devices, 85 C and 1.08 V with slow passives,
-the crossing where the block runs come worst, gave a tone gain 2.14 dB above the ideal with four active paths (run
-cross_ss_hot_low, `benches/sim.py --corner ss_hot_low`, 97e57ef), over the 1.5 dB of every corner; it stands in
-signoff/pending. Its cause is not DAC1, as first thought, but mostly the input resonator's path and Kelvin switch
-resistance against the sense node's capacitance: with those gates driven at 1.3 VDD in a diagnosis copy of the top
-level the crossing gave +0.78 dB (run diag_boost_input_ss_hot_low, 6ae3aae), and the half-circuit loop of
-`python3 -m model.nodes` shows the same trend over corners (doc/failures.md). The sequencer fixture has not been run
-at the crossings. Block fixtures (`make fixtures CORNER=...`, schematic) are
+the crossing where the block runs come worst, gave a tone gain 2.14 dB above the ideal with the first, 4/0.4 um
+Kelvin switches (run cross_ss_hot_low, 97e57ef). With the present 16/0.4 um switches it gives +0.88 dB with four
+active paths (run kelvin16_ss_hot_low, `benches/sim.py --corner ss_hot_low` on the circuit of 489a436, with the
+bench's earlier Sparse solver and 50 ps step), inside the
+1.5 dB of every corner (doc/failures.md, "Tone gain high at the slow, hot, low-supply crossing"). The sequencer
+fixture, run at four crossings (runs seq_ss_hot_low, seq_ff_hot_low, seq_ff_cold_high and seq_ss_fast_passives,
+489a436), meets its rows at three; at ss devices, 85 C and 1.08 V the clock generator's phases overlap while the
+clock is stopped and the sequencer releases clr for a few nanoseconds before the clock starts (doc/failures.md,
+"Phases that overlap while the clock is stopped"). That and the five crossings the sequencer has not been run at
+stand in signoff/pending. Block fixtures (`make fixtures CORNER=...`, schematic) are
 recorded in doc/fixtures/ from the first circuit and were not rerun on this one. The 2400-sample records have not
 been made (about six hours a corner here, signoff/pending).
 
@@ -122,7 +144,7 @@ fingers of each transistor joined again (`make merged`).
 | vinp, vinn | input | differential IF input, common mode VDD/2, 4 kOhm into each pin |
 | clk | input | 600 MHz CMOS clock; only rising edges are used |
 | ibias | input | 10 uA bias current into the pin |
-| d1 to d4 | output | latched path decisions; d_i settles at most 2.24 ns after ph(i+1) rises (ss_cold, run overload_ss_cold) and holds until ph(i+1) rises again, so read it at the rise of ph(i+3) |
+| d1 to d4 | output | latched path decisions; d_i settles at most 2.46 ns after ph(i+1) rises (ss_cold, mismatch seed 1, CI run of 489a436) and holds until ph(i+1) rises again, so read it at the rise of ph(i+3) |
 | ph1 to ph4 | output | buffered phases for the test mode and for capture |
 | vdd, vss | supply | 1.08 to 1.32 V |
 

@@ -47,7 +47,8 @@ which carries the full DAC step. At ss_cold (Ron 715 Ohm) that was 0.13 V a side
 saturated it and stalled the loop. With the Kelvin switch, the loop model puts the OTA's input within 19 mV a side
 at every corner. The DAC stays on the IF node, so that its current and the input current see the same switch.
 
-The Kelvin switch and the sense node (about 210 fF a side, most of it the OTA's input) form an RC that the OTA
+The Kelvin switch and the sense node (about 210 fF a side with the first switch, most of it the OTA's input) form
+an RC that the OTA
 sees at the start of every window, while the node moves from the previous path's capacitor to the next. The
 first drawn switch was 4/0.4 um, about 2.6 kOhm at ss and 1.08 V, and the resulting lag put the tone gain 1.25 dB
 above the ideal at ss_cold and 2.14 dB above it at ss, 85 C and 1.08 V (doc/failures.md, "Tone gain high at the
@@ -234,8 +235,10 @@ overload_ss_cold).
 
 An IF node's capacitance holds the previous path's voltage when the next switch closes, and the charge it moves
 compares with what the resistors move in a window as Cnode times the node's Thevenin resistance over tau. The
-characterization deck measures each node with the drawn cells extracted (CI run of the paths bench, 8 seeds at each
-corner): IF1 carries 688 to 692 fF a side, the OTA's sense node 198 to 216 fF and IF2 135 to 140 fF. Against Rin in
+characterization deck measures each node with the drawn cells extracted (paths bench in the CI run of 489a436, 8
+seeds at each corner): IF1 carries 688 to 693 fF a side, the OTA's sense node 223 to 282 fF with the 16/0.4 um
+Kelvin switches, and IF2 125 to 160 fF. One sample (tt, seed 4) reads 167 fF on the sense node and 29 fF on IF2, an
+outlier of the deck's reading that has not been traced. Against Rin in
 parallel with Rf1 (about 2.0 kOhm) IF1's ratio is 0.83, and against Ro in parallel with Rf2 (about 3.9 kOhm) IF2's
 is 0.32. The plan budgets 0.2 on both. On IF1 the wide Rf1 ends (four a side, about 31 fF each), the path switches'
 drains and the routing across the common-centroid array add up. The whole modulator meets its tone gain at tt and

@@ -266,9 +266,28 @@ residual from switch charge must still meet.
 The fix is the Kelvin switch. It is now four fingers of 4/0.4 um (16/0.4 um) with the two inner strips on the sense
 node, in place of one finger. A shorter channel was tried first and dropped before any loop run, because the halo
 implants make a short NMOS far worse at the slow corners (design notes, "Switches"). With two fingers (8/0.4 um,
-drawn, DRC and LVS clean) the crossing gave +1.19 dB (run kelvin8_ss_hot_low). With four it gave +0.88 dB (run
-kelvin16_ss_hot_low), and the locked corners came to +0.30 dB at tt, -0.02 dB at ss_cold and -0.01 dB at ff_hot
-(runs kelvin16_tt, kelvin16_ss_cold and kelvin16_ff_hot, all `benches/sim.py`, extracted cells, four paths
-active), against +0.63, +1.25 and +0.17 dB before. The spread between the crossing and ff_hot fell from 2.0 to
+drawn, DRC and LVS clean, not kept) the crossing gave +1.19 dB (run kelvin8_ss_hot_low). With four it gave +0.88 dB
+(run kelvin16_ss_hot_low), and the locked corners came to +0.30 dB at tt, -0.02 dB at ss_cold and -0.01 dB at
+ff_hot (runs kelvin16_tt, kelvin16_ss_cold and kelvin16_ff_hot), against +0.63, +1.25 and +0.17 dB before. All of
+these are `benches/sim.py` runs with extracted cells and four paths active, on the circuit of commit 489a436 (or
+its two-finger variant) and with the bench's earlier numerics, Sparse at a 50 ps step. The spread between the crossing and ff_hot fell from 2.0 to
 0.9 dB, and over the locked corners from 1.1 to 0.3 dB. Power at tt rose from 2.34
 to 2.38 mW, from the larger gate load on the phase drivers.
+
+## Phases that overlap while the clock is stopped
+
+The sequencer fixture at the crossings (`signoff sim benches/crossed_corners.toml sequencer --corner C`, runs
+seq_ss_hot_low, seq_ff_hot_low, seq_ff_cold_high and seq_ss_fast_passives on commit 489a436) meets its start-up,
+trip and legal-pattern rows at three of the four. At ss devices, 85 C and 1.08 V its run output rose about 0.25 us
+after the supply, with the clock still stopped, so the start-up row read -112 frames against 8 to 100. A hand run
+of the fixture's first 1.25 us at that corner shows why. With no clock edge at all, ph1 rises about 0.24 us after the
+supply while ph3 is already high, and with both high the start-up timer's switched capacitor connects the hold
+node to ground through its two switches. Hold falls through the Schmitt trigger's lower threshold, clr drops for a
+few nanoseconds, and hold then settles near 0.98 V, back above it. The clear still runs its full length once the
+clock starts (clr falls 33 frames after the first edge), so the loop starts as it should, but the sequencer must not
+release the loop without a clock at all.
+
+The divider's C2MOS flops hold their state on floating nodes whenever the clock stops, and at 85 C those nodes leak
+within a fraction of a microsecond, so the decode can show two phases at once. That is the likely cause; it has not
+been traced node by node. Static flops in the divider, or a decode that cannot assert ph1 and ph3 together, are the
+fix. Until then the crossing stands in the pending list.
