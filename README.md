@@ -71,7 +71,8 @@ That solver and step replaced Sparse at 50 ps to shorten CI. On the same circuit
 (-0.012 dB either way), but at tt they gave +0.30 and +0.42 dB and at ss_cold -0.02 and +0.53 dB (runs kelvin16_tt,
 kelvin16_ss_cold and kelvin16_ff_hot against fast_tt, fast_ss_cold and fast_ff_hot, whose deck a hand script wrote
 with the same two changes as the present bench). At the slow corners any change of
-numerics moves the tone gain of one run by tenths of a dB, so a margin under about 0.5 dB is not a margin.
+numerics moves the tone gain of one run by tenths of a dB (at ss_cold over a 1 dB span, below), so a margin under
+about 1 dB there is not a margin.
 
 The spectra below are the CI run's own records of the modulator bench at tt and ss_cold (600 output samples after
 0.6 us, plotted with `benches/sim.py --dat`). The tt record shows the noise notch at the IF; the ss_cold record
@@ -87,8 +88,13 @@ kelvin16_ss_cold), -10.4 dB with KLU at 50 ps (run ss_cold_klu50), -7.6 dB with 
 ss_cold_sparse100) and -10.8 dB with the present bench (CI run; mismatch seeds 1 and 2 -18.7 and -26.5 dB), while
 the tone gain of those runs spans -0.02 to +0.53 dB. The decisions then run in blocks of up to 11 equal frames,
 against 4 in the ideal loop. An earlier circuit came within 1 dB of the ideal floor at ss_cold with reltol = 1e-4
-(design review, the row on the simulator's default tolerance), so default tolerance is the first suspect; whether the present circuit does
-is not yet known. The 2400-sample records at reltol = 1e-4 (pending) will settle it.
+(design review, the row on the simulator's default tolerance), but the present one does not: with reltol = 1e-4 and
+Gear integration it gives -18.4 dB with the present bench (run tight_klu100_ss_cold, tone gain -0.41 dB) and
+-20.7 dB with Sparse at 50 ps (run tight_sparse50_ss_cold, +0.32 dB), with blocks of up to 14 equal frames. So at
+ss_cold the loop itself has excess noise near the IF, and its tone gain spans -0.41 to +0.63 dB over these runs and the
+CI's mismatch seeds. The circuit before the wider Kelvin switches shows the same excess (-22.8 dB with Sparse at
+50 ps, run old_ss_cold on 5c6ecb8, where this machine gave +1.46 dB of tone gain against the +1.25 dB of its CI
+run). The cause is not found yet and stands in signoff/pending.
 
 Records too long for CI are make targets, run by hand and kept in doc/runs/:
 
@@ -106,11 +112,10 @@ Kelvin switches (run cross_ss_hot_low, 97e57ef). With the present 16/0.4 um swit
 active paths (run kelvin16_ss_hot_low, `benches/sim.py --corner ss_hot_low` on the circuit of 489a436, with the
 bench's earlier Sparse solver and 50 ps step), inside the
 1.5 dB of every corner (doc/failures.md, "Tone gain high at the slow, hot, low-supply crossing"). The sequencer
-fixture, run at four crossings (runs seq_ss_hot_low, seq_ff_hot_low, seq_ff_cold_high and seq_ss_fast_passives,
-489a436), meets its rows at three; at ss devices, 85 C and 1.08 V the clock generator's phases overlap while the
-clock is stopped and the sequencer releases clr for a few nanoseconds before the clock starts (doc/failures.md,
-"Phases that overlap while the clock is stopped"). That and the five crossings the sequencer has not been run at
-stand in signoff/pending. Block fixtures (`make fixtures CORNER=...`, schematic) are
+fixture, run at all nine crossings (runs seq_CROSSING, 489a436), meets its rows at eight; at ss devices, 85 C and
+1.08 V the clock generator's phases overlap while the clock is stopped and the sequencer releases clr for a few
+nanoseconds before the clock starts (doc/failures.md, "Phases that overlap while the clock is stopped"). That
+stands in signoff/pending. Block fixtures (`make fixtures CORNER=...`, schematic) are
 recorded in doc/fixtures/ from the first circuit and were not rerun on this one. The 2400-sample records have not
 been made (about six hours a corner here, signoff/pending).
 

@@ -276,9 +276,10 @@ to 2.38 mW, from the larger gate load on the phase drivers.
 
 ## Phases that overlap while the clock is stopped
 
-The sequencer fixture at the crossings (`signoff sim benches/crossed_corners.toml sequencer --corner C`, runs
-seq_ss_hot_low, seq_ff_hot_low, seq_ff_cold_high and seq_ss_fast_passives on commit 489a436) meets its start-up,
-trip and legal-pattern rows at three of the four. At ss devices, 85 C and 1.08 V its run output rose about 0.25 us
+The sequencer fixture at the nine crossings (`signoff sim benches/crossed_corners.toml sequencer --corner C`, runs
+seq_CROSSING on commit 489a436) meets its start-up, trip and legal-pattern rows at eight. There it starts 20 to 37
+frames after the first clock edge and trips 81 to 148 frames after the decisions stop, with no trip on the legal
+pattern. At ss devices, 85 C and 1.08 V its run output rose about 0.25 us
 after the supply, with the clock still stopped, so the start-up row read -112 frames against 8 to 100. A hand run
 of the fixture's first 1.25 us at that corner shows why. With no clock edge at all, ph1 rises about 0.24 us after the
 supply while ph3 is already high, and with both high the start-up timer's switched capacitor connects the hold
@@ -291,3 +292,16 @@ The divider's C2MOS flops hold their state on floating nodes whenever the clock 
 within a fraction of a microsecond, so the decode can show two phases at once. That is the likely cause; it has not
 been traced node by node. Static flops in the divider, or a decode that cannot assert ph1 and ph3 together, are the
 fix. Until then the crossing stands in the pending list.
+
+## Excess noise near the IF at ss_cold
+
+At ss_cold the modulator bench's 600-sample records hold far more noise within 5 MHz of the IF than the ideal
+loop (-38 dB against the tone, tone bins left out). With default tolerance the present circuit gives -26.5 dB with
+Sparse at 50 ps and -7.6 to -10.8 dB with KLU or a 100 ps step. At reltol = 1e-4 with Gear integration it still
+gives -18.4 and -20.7 dB (runs tight_klu100_ss_cold and tight_sparse50_ss_cold, commit 489a436), so the simulator's
+tolerance is not the cause, as it was on an earlier circuit. The circuit before the wider Kelvin switches gives
+-22.8 dB (run old_ss_cold, commit 5c6ecb8), so the switches did not bring it. In every such record the decisions
+run in blocks of 7 to 14 equal frames, where the ideal loop has at most 4, while tt and ff_hot stay within 7 dB of
+the ideal. The tone gain still meets its rows, but it spans -0.41 to +0.63 dB over these runs. The cause has not
+been found. The comparators' late decisions at ss_cold (up to 2.46 ns after their clock) and the plates' common
+mode are the first things to look at.
