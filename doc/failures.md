@@ -300,8 +300,8 @@ loop (-38 dB against the tone, tone bins left out). With default tolerance the p
 Sparse at 50 ps and -7.6 to -10.8 dB with KLU or a 100 ps step. At reltol = 1e-4 with Gear integration it still
 gives -18.4 and -20.7 dB (runs tight_klu100_ss_cold and tight_sparse50_ss_cold, commit 489a436), so the simulator's
 tolerance is not the cause, as it was on an earlier circuit. The circuit before the wider Kelvin switches gives
--22.8 dB (run old_ss_cold, commit 5c6ecb8), so the switches did not bring it. In every such record the decisions
-run in blocks of 7 to 14 equal frames, where the ideal loop has at most 4, while tt and ff_hot stay within 7 dB of
-the ideal. The tone gain still meets its rows, but it spans -0.41 to +0.63 dB over these runs. The cause has not
+-22.8 dB (run old_ss_cold, commit 5c6ecb8), so the switches did not bring it. The noisier records run their
+decisions in blocks of up to 14 equal frames, where the ideal loop has at most 4, while tt and ff_hot stay within
+7 dB of the ideal. The tone gain still meets its rows, but it spans -0.41 to +0.63 dB over these runs. The cause has not
 been found. The comparators' late decisions at ss_cold (up to 2.46 ns after their clock) and the plates' common
 mode are the first things to look at.
